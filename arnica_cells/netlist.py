@@ -1,0 +1,64 @@
+"""Schematic netlists, written from the hand-written leaf subcircuits in cells/ and the parameter set.
+
+Nothing here reads the layout code, so LVS compares two independent descriptions.
+"""
+
+import re
+from pathlib import Path
+
+from .gaincell import params as gain_params
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+
+
+class NetlistError(ValueError):
+    """A leaf subcircuit that can't be rendered."""
+
+
+def _um(value):
+    return f"{value:g}u"
+
+
+def leaf(name, values, cells=CELLS):
+    """The subcircuit cells/NAME.spice with its {placeholders} filled from values."""
+    path = Path(cells) / f"{name}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read the leaf subcircuit ({error.strerror})") from None
+    missing = sorted(set(re.findall(r"\{(\w+)\}", text)) - set(values))
+    if missing:
+        raise NetlistError(f"{path}: no value for {', '.join(missing)}")
+    if not re.search(rf"^\.subckt\s+{name}\b", text, re.M | re.I):
+        raise NetlistError(f"{path}: has no .subckt {name}")
+    return re.sub(r"\{(\w+)\}", lambda match: values[match.group(1)], text)
+
+
+def gc_tile(cell_params):
+    values = {key: _um(getattr(cell_params, key)) for key in ("wt_w", "wt_l", "rt_w", "rt_l")}
+    return leaf("gc_tile", values)
+
+
+def array_ports(cell_params):
+    rows, columns = cell_params.rows, cell_params.columns
+    return ([f"WWL{r}" for r in range(rows)] + [f"RWL{r}" for r in range(rows)]
+            + [f"WBL{c}" for c in range(columns)] + [f"RBL{c}" for c in range(columns)] + ["VDD", "VSS"])
+
+
+def gc_array(cell_params, name="gc_array_16x16"):
+    """The matrix of gc_tile instances, one for each bit; VSS ties only the substrate so far."""
+    lines = [f"* {name}: {cell_params.rows} x {cell_params.columns} gain cells, written by arnica_cells/netlist.py",
+             gc_tile(cell_params).rstrip(), "", f".subckt {name} " + " ".join(array_ports(cell_params))]
+    for row in range(cell_params.rows):
+        for column in range(cell_params.columns):
+            lines.append(f"Xr{row}c{column} WBL{column} RBL{column} WWL{row} RWL{row} VDD gc_tile")
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def write_all(folder, path=gain_params.DEFAULT):
+    cell_params = gain_params.load(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "gc_tile.spice").write_text(f"* gc_tile, written by arnica_cells/netlist.py from cells/gc_tile.spice\n{gc_tile(cell_params)}")
+    (folder / "gc_array_16x16.spice").write_text(gc_array(cell_params))

@@ -1,0 +1,2 @@
+[write_transistor
+w = 0.15

@@ -1,0 +1,52 @@
+# arnica-cells
+
+arnica-cells is a Python library of matched layout primitives for the IHP SG13G2 process at 1.2 V.
+It draws every shape with its own generators on klayout.db. The devices are the kit's
+sg13_lv_pmos and sg13_lv_nmos, with rppd resistors to follow for the park generator. The library
+is proved on a 16x16 two-port gain-cell eDRAM built from 2-PMOS cells. A product team places a drawn device, pair or guarded block from Python in a few
+lines:
+
+```python
+import klayout.db as db
+from arnica_cells.devices import mos
+
+layout = db.Layout()
+layout.dbu = 0.001
+device = mos(layout, "pmos", w=1.0, l=0.13, fingers=4, gate="top", tie=True)
+```
+
+A size or option that the SG13G2 Layout Rules do not allow raises `DrawError`, naming the
+parameter and the rule.
+
+## Set-up
+
+Two commands set up a fresh machine from a clone:
+
+| Command | Does |
+|---|---|
+| `make` | installs the package and its Python dependencies into build/venv, and builds every layout and netlist into build/ |
+| `make test` | installs the same and runs the tests |
+
+The build needs the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen and KLayout.
+Every Python package that the project names (klayout, numpy, scipy, spicelib, pytest) is served
+by the package registry, so none is replaced.
+
+## Sign-off
+
+The project needs the `signoff` command. `make signoff` runs `signoff run signoff/gc_array.toml`,
+which judges the layouts in build/ against the locked specification in signoff/. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Everything that is still open stands in
+signoff/pending, one row each with its reason, and CI prints that list after every run.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| arnica_cells/tech.py | layers and the rule values the generators use |
+| arnica_cells/devices.py | MOS generator: fingers, shared diffusion, contacts, implant, well and tie |
+| arnica_cells/gaincell/ | gain-cell tile and the cell matrix of gc_array_16x16 |
+| arnica_cells/netlist.py | schematic netlists, written apart from the layout code |
+| cells/ | hand-written leaf subcircuits and the gain-cell parameter set |
+| doc/ | design notes and the design-review table |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | unit tests, with their own inputs in tests/cases |
