@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SOURCES := $(shell find arnica_cells -name '*.py') cells/gain_cell.toml cells/gc_tile.spice
 VIEWS := build/gds/gc_tile.gds build/gds/gc_array_16x16.gds build/netlist/gc_tile.spice build/netlist/gc_array_16x16.spice
 
-.PHONY: all install test signoff clean
+.PHONY: all install test signoff study clean
 
 all: $(VIEWS)
 
@@ -24,6 +24,9 @@ test: $(VENV)/installed
 
 signoff: all
 	signoff run signoff/gc_array.toml
+
+study: $(VENV)/installed
+	$(PY) -m arnica_cells.study.rt_sizing
 
 clean:
 	rm -rf build

@@ -31,7 +31,8 @@ fixed before any layout existed, so each row names where the fix now lives.
      - A stored '1' exceeds the 1.5 V rating during a read at ff with a 1 fF storage node.
      - serious
      - C_SN of 2.5 fF or more from the read transistor's gate. The tile now uses RT 0.4/4.0 um,
-       which gives 3.0 fF or more before extraction (read-transistor sizing note).
+       which gives 3.0 fF or more before extraction (Gain-cell read transistor sizing, section
+       Results).
      - Sizing done. Open: the pattern bench's stress row.
    * - 3
      - The minimum-VDD bound misses the simulated minimum by more than 100 mV when alpha is 0.10
@@ -153,9 +154,9 @@ Findings of the first layout
    * - L2
      - C_SN of 2.5 fF with alpha of 0.05 needs RT about 4 um long. With a stored '0', the RWL edge
        turns RT on and its channel lifts SN by 0.27 to 0.38 of VDD, so the read current of a
-       floating '0' is about ten times lower than with the gate held (read-transistor sizing
-       note). A read of '0' may not charge RBL past the sense trip point within the 10 ns access
-       row.
+       floating '0' is 9 to 18 times lower than with the gate held (Gain-cell read transistor
+       sizing, section Limits and risk). A read of '0' may then not charge RBL past the sense trip
+       point within the 10 ns access row.
      - serious
      - None yet. The sense path and the RWL driver are sized against it, and the read bench
        measures it. A lower stored '0' or a different read scheme are the options if they can't.
