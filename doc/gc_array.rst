@@ -77,7 +77,7 @@ Sizes
 -----
 
 The figures below come from ``python -m arnica_cells.build build``, run on
-Mon Dec 21 23:24 UTC 2026, and from ``signoff run signoff/gc_array.toml`` on the same build, which
+Mon Dec 21 23:22 UTC 2026, and from ``signoff run signoff/gc_array.toml`` on the same build, which
 gives the area.
 
 .. list-table::
