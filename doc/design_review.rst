@@ -9,8 +9,9 @@ into signoff/pending, so that whoever builds the part meets it.
 Findings of the first review
 ----------------------------
 
-These eleven came from three reviews of the first plan, worked by hand calculation. The plan was
-fixed before any layout existed, so each row names where the fix now lives.
+These eleven came from three reviews of the first plan, which used hand calculations and no
+simulation. The plan was fixed before any layout existed, so each row names where the fix now
+lives.
 
 .. list-table::
    :header-rows: 1

@@ -59,16 +59,12 @@ def test_figure_printed_twice():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_c_sn_in_either_order(order):
-    rows = [row("tt", 3.0, 2.6, 0.04), row("ff", 2.7, 2.45, 0.04)][::order]
-    size = verdicts(rows)[(0.4, 4.0)]
-    assert size["c_sn_ff"] == 2.45
-    assert not size["meets_c_sn"]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_c_sn_of_stored_one(order):
-    rows = [row("tt", 2.45, 2.6, 0.04), row("ff", 2.7, 2.8, 0.04)][::order]
+@pytest.mark.parametrize("levels", [
+    [(3.0, 2.6), (2.7, 2.45)],      # worst is a stored '0'
+    [(2.45, 2.6), (2.7, 2.8)],      # worst is a stored '1'
+])
+def test_worst_c_sn_in_either_order(order, levels):
+    rows = [row(corner, *pair, 0.04) for corner, pair in zip(("tt", "ff"), levels)][::order]
     size = verdicts(rows)[(0.4, 4.0)]
     assert size["c_sn_ff"] == 2.45
     assert not size["meets_c_sn"]
