@@ -18,7 +18,6 @@ from ..tech import rule, snap, up
 M1_PAD = 310
 M2_PAD_W, M2_PAD_H = 240, 600
 POLY_PAD = 310
-LANDING_W, LANDING_H = 210, 430     # Metal1 under a bitline Via1, area 0.0903 um2
 
 
 @dataclass
@@ -68,8 +67,13 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     wt_half = max(wt.activ.height(), 300) // 2      # Activ half-width across the contacts
     rt_half = rt.w // 2
 
+    # Metal1 landing under each bitline Via1, as tall as the WT drain's Metal1 allows
+    drain_m1 = wt.columns[1] - wt.columns[0] - wt.metal["D"][0].width() // 2
+    landing_h = min(430, (drain_m1 - rule("M1.b")) // 5 * 10)
+    landing_w = max(rule("V1.a") + 2 * rule("V1.c"), -(-rule("M1.d") // landing_h // 10) * 10)
+
     # Columns, left to right
-    wbl_x = up(max(M1_PAD // 2 + rule("M1.b") + LANDING_W // 2,
+    wbl_x = up(max(M1_PAD // 2 + rule("M1.b") + landing_w // 2,
                    M2_PAD_W // 2 + rule("Mn.b") + rule("Mn.a") // 2,
                    rule("Cnt.a") // 2 + rule("Cnt.e") + wt_half,
                    POLY_PAD // 2 + rule("Gat.d") + wt_half))
@@ -128,7 +132,7 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
 
     # Bitline landings on the bottom edge, shared with the row below
     for x in (wbl_x, rbl_x):
-        _box(layout, cell, "Metal1", x - LANDING_W // 2, -LANDING_H // 2, x + LANDING_W // 2, LANDING_H // 2)
+        _box(layout, cell, "Metal1", x - landing_w // 2, -landing_h // 2, x + landing_w // 2, landing_h // 2)
         _via_stack(layout, cell, x, 0, ("Via1",))
     wbl = _box(layout, cell, "Metal2", wbl_x - 100, -half_v - rule("Vn.c1"), wbl_x + 100, height)
     rbl = _box(layout, cell, "Metal2", rbl_x - 100, -half_v - rule("Vn.c1"), rbl_x + 100, height)
