@@ -8,6 +8,7 @@ from .tech import LAYERS, rule, snap, up
 
 KINDS = ("pmos", "nmos")
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
+STRAP = 310   # poly and Metal1 pad over a gate contact, square, so both meet their area rules
 
 
 class DrawError(ValueError):
@@ -152,10 +153,10 @@ def mos(layout, kind, w, l, fingers=1, gate=None, well=True, implant=True, tie=F
             low = up(max(edge, result.activ.top + rule("Cnt.e") - rule("Cnt.d")))
         else:
             edge = min(result.activ.bottom - rule("Gat.d"), min(box.bottom for box in metal1) - rule("M1.b"))
-            low = min(edge, result.activ.bottom - rule("Cnt.e") + rule("Cnt.d")) // 5 * 5 - 310
-        band = db.Box(min(gates[0].left, gates[0].center().x - 155), low,
-                      max(gates[-1].right, gates[-1].center().x + 155), low + 310)
-        contact_low = band.bottom + (rule("Cnt.d") if top else 310 - rule("Cnt.d") - size)
+            low = min(edge, result.activ.bottom - rule("Cnt.e") + rule("Cnt.d")) // 5 * 5 - STRAP
+        band = db.Box(min(gates[0].left, gates[0].center().x - STRAP // 2), low,
+                      max(gates[-1].right, gates[-1].center().x + STRAP // 2), low + STRAP)
+        contact_low = band.bottom + (rule("Cnt.d") if top else STRAP - rule("Cnt.d") - size)
         for box in gates:
             cx = box.center().x
             shapes["Cont"].append(db.Box(cx - half, contact_low, cx + half, contact_low + size))

@@ -12,7 +12,6 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
-    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -26,27 +25,16 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Metal4.pin": (50, 2),
-    "Metal4.text": (50, 25),
-    "TEXT": (63, 0),
-    "EXTBlock": (111, 0),
-    "SalBlock": (28, 0),
-    "prBoundary": (189, 0),
 }
 
 RULES = {
     # 5.1 NWell
-    "NW.a": 620,    # NWell width
     "NW.c": 310,    # NWell enclosure of P+Activ
-    "NW.d": 310,    # NWell space to external N+Activ
     "NW.e": 240,    # NWell enclosure of an NWell tie
     "NW.f": 240,    # NWell space to a substrate tie
     # 5.5 Activ
     "Act.a": 150,   # Activ width
     "Act.b": 210,   # Activ space
-    "Act.c": 230,   # Activ drain/source extension past the gate
     "Act.d": 122000,  # Activ area, nm2
     # 5.8 GatPoly
     "Gat.a": 130,   # GatPoly width, also the 1.2 V channel length (Gat.a1, Gat.a2)
@@ -55,7 +43,6 @@ RULES = {
     "Gat.d": 70,    # GatPoly space to Activ
     "Gat.e": 90000,  # GatPoly area, nm2
     # 5.10 pSD
-    "pSD.a": 310,   # pSD width
     "pSD.c": 180,   # pSD enclosure of P+Activ in NWell
     "pSD.c1": 30,   # pSD enclosure of P+Activ in PWell
     "pSD.d": 180,   # pSD space to unrelated N+Activ in PWell
@@ -79,20 +66,10 @@ RULES = {
     # 5.17 Metal(n=2-5)
     "Mn.a": 200,    # Metal2..5 width
     "Mn.b": 210,    # Metal2..5 space
-    "Mn.c": 5,      # Metal(n) enclosure of Via(n-1)
-    "Mn.c1": 50,    # Metal(n) end-cap enclosure of Via(n-1)
-    "Mn.d": 144000,  # Metal2..5 area, nm2
     # 5.19 Via1 and 5.20 Via(n=2-4)
     "V1.a": 190,    # Via1 width, exact
-    "V1.b": 220,    # Via1 space
     "V1.c": 10,     # Metal1 enclosure of Via1
-    "V1.c1": 50,    # Metal1 end-cap enclosure of Via1
-    "Vn.a": 190,    # Via2..4 width, exact
-    "Vn.b": 220,    # Via2..4 space
-    "Vn.c": 5,      # Metal(n) enclosure of Via(n)
     "Vn.c1": 50,    # Metal(n) end-cap enclosure of Via(n)
-    # 7.2 Latch-up
-    "LU.a": 20000,  # P+Activ in NWell to the nearest NWell tie, at most
 }
 
 

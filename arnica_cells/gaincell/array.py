@@ -16,6 +16,7 @@ from ..tech import rule
 from .tile import gc_tile
 
 RING_CLEARANCE = 300   # from the matrix's outermost shape to the NWell tie's Activ
+RING_WIDTH = 300       # Activ of each tie ring, one contact wide
 PIN_LENGTH = 400       # of each port's metal beyond the substrate tie
 CONTACT_PITCH = 500    # along the tie rings
 
@@ -84,12 +85,12 @@ def gc_matrix(layout, params, name="gc_array_16x16"):
                                  db.Vector(0, 2 * tile.height), columns // 2, rows // 2))
 
     matrix = cell.bbox()
-    n_outer = matrix.enlarged(RING_CLEARANCE + 300, RING_CLEARANCE + 300)
-    _ring(layout, cell, n_outer, 300, CONTACT_PITCH)
+    n_outer = matrix.enlarged(RING_CLEARANCE + RING_WIDTH, RING_CLEARANCE + RING_WIDTH)
+    _ring(layout, cell, n_outer, RING_WIDTH, CONTACT_PITCH)
     nwell = n_outer.enlarged(rule("NW.e"), rule("NW.e"))
     cell.shapes(layer(layout, "NWell")).insert(nwell)
-    p_outer = nwell.enlarged(rule("NW.f") + 300, rule("NW.f") + 300)
-    _ring(layout, cell, p_outer, 300, CONTACT_PITCH, implant=rule("pSD.c1"))
+    p_outer = nwell.enlarged(rule("NW.f") + RING_WIDTH, rule("NW.f") + RING_WIDTH)
+    _ring(layout, cell, p_outer, RING_WIDTH, CONTACT_PITCH, implant=rule("pSD.c1"))
     edge = p_outer.enlarged(rule("pSD.c1"), rule("pSD.c1"))
 
     ports = {}
@@ -111,17 +112,17 @@ def gc_matrix(layout, params, name="gc_array_16x16"):
         mirror = row % 2
         y = (row + mirror) * tile.height + (-tile.vdd_y if mirror else tile.vdd_y)
         for left, right in ((ring_inner.left, 0), (columns * tile.width, ring_inner.right)):
-            cell.shapes(layer(layout, "Metal1")).insert(db.Box(left, y - 80, right, y + 80))
+            cell.shapes(layer(layout, "Metal1")).insert(db.Box(left, y - rule("M1.a") // 2, right, y + rule("M1.a") // 2))
         for port, y_tile in (("WWL", tile.wwl_y), ("RWL", tile.rwl_y)):
             y = (row + mirror) * tile.height + (-y_tile if mirror else y_tile)
-            wire = db.Box(edge.left - PIN_LENGTH, y - 100, 0, y + 100)
+            wire = db.Box(edge.left - PIN_LENGTH, y - half, 0, y + half)
             pin = db.Box(wire.left, wire.bottom, wire.left + PIN_LENGTH // 2, wire.top)
             cell.shapes(layer(layout, "Metal3")).insert(wire)
             ports[f"{port}{row}"] = ("Metal3", pin)
 
-    side = db.Box(n_outer.left + rule("Cnt.c"), n_outer.bottom + rule("Cnt.c"), n_outer.left + 300 - rule("Cnt.c"), n_outer.top - rule("Cnt.c"))
+    side = db.Box(n_outer.left + rule("Cnt.c"), n_outer.bottom + rule("Cnt.c"), n_outer.left + RING_WIDTH - rule("Cnt.c"), n_outer.top - rule("Cnt.c"))
     ports["VDD"] = ("Metal1", db.Box(side.left, side.center().y - 500, side.right, side.center().y + 500))
-    side = db.Box(p_outer.left + rule("Cnt.c"), p_outer.bottom + rule("Cnt.c"), p_outer.left + 300 - rule("Cnt.c"), p_outer.top - rule("Cnt.c"))
+    side = db.Box(p_outer.left + rule("Cnt.c"), p_outer.bottom + rule("Cnt.c"), p_outer.left + RING_WIDTH - rule("Cnt.c"), p_outer.top - rule("Cnt.c"))
     ports["VSS"] = ("Metal1", db.Box(side.left, side.center().y - 500, side.right, side.center().y + 500))
 
     for port, (metal, pin) in ports.items():

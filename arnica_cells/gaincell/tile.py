@@ -60,10 +60,10 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     rt = mos(layout, "pmos", params.rt_w, params.rt_l, well=False, implant=False, areas=False)
     if len(wt.contact_rows) > 1 or len(rt.contact_rows) > 1:
         raise DrawError(f"wt_w = {params.wt_w} or rt_w = {params.rt_w} um: the tile has room for one "
-                        f"contact per diffusion, so each width must stay below {(2 * 160 + 180 + 140) / 1000} um (rules Cnt.b and Cnt.c)")
+                        f"contact per diffusion, so each width must stay below {(2 * rule('Cnt.a') + rule('Cnt.b') + 2 * rule('Cnt.c')) / 1000} um (rules Cnt.b and Cnt.c)")
     cell = layout.create_cell(name)
 
-    half_v = rule("V1.a") // 2
+    half_v, half_c, half_m1, half_mn = rule("V1.a") // 2, rule("Cnt.a") // 2, rule("M1.a") // 2, rule("Mn.a") // 2
     wt_half = max(wt.activ.height(), 300) // 2      # Activ half-width across the contacts
     rt_half = rt.w // 2
 
@@ -109,41 +109,42 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     # WWL: poly from the stack on the left edge to past the WT gate
     _box(layout, cell, "GatPoly", -POLY_PAD // 2, wwl_y - POLY_PAD // 2, POLY_PAD // 2, wwl_y + POLY_PAD // 2)
     _box(layout, cell, "GatPoly", 0, wt_gate.bottom, wt_gate_end, wt_gate.top)
-    _box(layout, cell, "Cont", -80, wwl_y - 80, 80, wwl_y + 80)
+    _box(layout, cell, "Cont", -half_c, wwl_y - half_c, half_c, wwl_y + half_c)
     _box(layout, cell, "Metal1", -M1_PAD // 2, wwl_y - M1_PAD // 2, M1_PAD // 2, wwl_y + M1_PAD // 2)
     _via_stack(layout, cell, 0, wwl_y, ("Via1", "Via2"))
     m2_bottom = max(rule("Mn.b") // 2 + 5, wwl_y - half_v - rule("Vn.c1"))
     _box(layout, cell, "Metal2", -M2_PAD_W // 2, m2_bottom, M2_PAD_W // 2, m2_bottom + M2_PAD_H)
-    wwl = _box(layout, cell, "Metal3", -half_v - rule("Vn.c1"), wwl_y - 100, width, wwl_y + 100)
+    wwl = _box(layout, cell, "Metal3", -half_v - rule("Vn.c1"), wwl_y - half_mn, width, wwl_y + half_mn)
 
     # SN: WT drain to a poly contact on the RT gate, which reaches over above the WT gate
     sn_pad_bottom = up(wt_gate.top + rule("Gat.b"))
-    sn_contact = db.Box(sn_contact_left, sn_pad_bottom + rule("Cnt.d"), sn_contact_left + 160, sn_pad_bottom + rule("Cnt.d") + 160)
+    sn_contact = db.Box(sn_contact_left, sn_pad_bottom + rule("Cnt.d"),
+                        sn_contact_left + 2 * half_c, sn_pad_bottom + rule("Cnt.d") + 2 * half_c)
     if sn_contact.top + rule("Cnt.d") > rt_gate.top:
         raise DrawError(f"rt_l = {params.rt_l} um is too short to take the storage-node contact beside the write gate "
                         f"(rules Gat.b and Cnt.d need {(sn_contact.top + rule('Cnt.d') - rt_gate.bottom) / 1000} um)")
     _box(layout, cell, "GatPoly", sn_contact.left - rule("Cnt.d"), sn_pad_bottom, rt_activ.left, sn_contact.top + rule("Cnt.d"))
     cell.shapes(layer(layout, "Cont")).insert(sn_contact)
     wt_drain_x = wbl_x
-    _box(layout, cell, "Metal1", wt_drain_x - 80, sn_contact.bottom, sn_contact.right + rule("M1.c1"), sn_contact.top)
+    _box(layout, cell, "Metal1", wt_drain_x - half_m1, sn_contact.bottom, sn_contact.right + rule("M1.c1"), sn_contact.top)
     if abs(sn_y - sn_contact.center().y) > 0:
         low, high = sorted((sn_y, sn_contact.center().y))
-        _box(layout, cell, "Metal1", wt_drain_x - 80, low, wt_drain_x + 80, high)
+        _box(layout, cell, "Metal1", wt_drain_x - half_m1, low, wt_drain_x + half_m1, high)
 
     # Bitline landings on the bottom edge, shared with the row below
     for x in (wbl_x, rbl_x):
         _box(layout, cell, "Metal1", x - landing_w // 2, -landing_h // 2, x + landing_w // 2, landing_h // 2)
         _via_stack(layout, cell, x, 0, ("Via1",))
-    wbl = _box(layout, cell, "Metal2", wbl_x - 100, -half_v - rule("Vn.c1"), wbl_x + 100, height)
-    rbl = _box(layout, cell, "Metal2", rbl_x - 100, -half_v - rule("Vn.c1"), rbl_x + 100, height)
+    wbl = _box(layout, cell, "Metal2", wbl_x - half_mn, -half_v - rule("Vn.c1"), wbl_x + half_mn, height)
+    rbl = _box(layout, cell, "Metal2", rbl_x - half_mn, -half_v - rule("Vn.c1"), rbl_x + half_mn, height)
 
     # RWL: RT source to the stack on the right edge
-    _box(layout, cell, "Metal1", rbl_x - 80, rwl_y - 80, width, rwl_y + 80)
+    _box(layout, cell, "Metal1", rbl_x - half_m1, rwl_y - half_m1, width, rwl_y + half_m1)
     _box(layout, cell, "Metal1", width - M1_PAD // 2, rwl_y - M1_PAD // 2, width + M1_PAD // 2, rwl_y + M1_PAD // 2)
     _via_stack(layout, cell, width, rwl_y, ("Via1", "Via2"))
     m2_top = rwl_y + half_v + rule("Vn.c1")
     _box(layout, cell, "Metal2", width - M2_PAD_W // 2, m2_top - M2_PAD_H, width + M2_PAD_W // 2, m2_top)
-    rwl = _box(layout, cell, "Metal3", 0, rwl_y - 100, width + half_v + rule("Vn.c1"), rwl_y + 100)
+    rwl = _box(layout, cell, "Metal3", 0, rwl_y - half_mn, width + half_v + rule("Vn.c1"), rwl_y + half_mn)
 
     # NWell tie under a Metal1 VDD rail, in the free space beside RT above the SN contact
     size, inset = rule("Cnt.a"), rule("Cnt.c")
