@@ -82,8 +82,8 @@ def mos(layout, kind, w, l, fingers=1, gate=None, well=True, implant=True, tie=F
     and Metal1 over every finger; None leaves the poly ends bare for the caller to wire. well
     draws the NWell of a pmos and implant its pSD (an nmos needs neither), and tie adds a
     contacted well or substrate tie beside the device, on the side away from the gate strap.
-    areas grows each diffusion Metal1 to rule M1.d and bare poly fingers to
-    rule Gat.e; a caller that joins them into larger shapes may turn it off.
+    areas grows each diffusion Metal1 to rule M1.d and bare poly fingers to rule Gat.e; a
+    caller that joins them into larger shapes may turn it off.
     """
     w_nm, l_nm = _check(kind, w, l, fingers)
     if gate not in (None, "top", "bottom"):

@@ -120,10 +120,11 @@ def gc_matrix(layout, params, name="gc_array_16x16"):
             cell.shapes(layer(layout, "Metal3")).insert(wire)
             ports[f"{port}{row}"] = ("Metal3", pin)
 
-    side = db.Box(n_outer.left + rule("Cnt.c"), n_outer.bottom + rule("Cnt.c"), n_outer.left + RING_WIDTH - rule("Cnt.c"), n_outer.top - rule("Cnt.c"))
-    ports["VDD"] = ("Metal1", db.Box(side.left, side.center().y - 500, side.right, side.center().y + 500))
-    side = db.Box(p_outer.left + rule("Cnt.c"), p_outer.bottom + rule("Cnt.c"), p_outer.left + RING_WIDTH - rule("Cnt.c"), p_outer.top - rule("Cnt.c"))
-    ports["VSS"] = ("Metal1", db.Box(side.left, side.center().y - 500, side.right, side.center().y + 500))
+    # Supply pins on the left side of each ring's Metal1
+    inset = rule("Cnt.c")
+    for port, outer in (("VDD", n_outer), ("VSS", p_outer)):
+        middle = outer.center().y
+        ports[port] = ("Metal1", db.Box(outer.left + inset, middle - 500, outer.left + RING_WIDTH - inset, middle + 500))
 
     for port, (metal, pin) in ports.items():
         cell.shapes(layer(layout, f"{metal}.pin")).insert(pin)

@@ -74,8 +74,8 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
 
     # Columns, left to right
     wbl_x = up(max(M1_PAD // 2 + rule("M1.b") + landing_w // 2,
-                   M2_PAD_W // 2 + rule("Mn.b") + rule("Mn.a") // 2,
-                   rule("Cnt.a") // 2 + rule("Cnt.e") + wt_half,
+                   M2_PAD_W // 2 + rule("Mn.b") + half_mn,
+                   half_c + rule("Cnt.e") + wt_half,
                    POLY_PAD // 2 + rule("Gat.d") + wt_half))
     wt_gate_end = wbl_x + wt.w // 2 + rule("Gat.c")
     sn_contact_left = wbl_x + wt_half + rule("Cnt.e")
