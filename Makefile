@@ -1,7 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-SOURCES := $(shell find arnica_cells -name '*.py') cells/gain_cell.toml cells/gc_tile.spice
+SOURCES := $(shell find arnica_cells/gaincell -name '*.py') arnica_cells/build.py arnica_cells/devices.py \
+	arnica_cells/netlist.py arnica_cells/tech.py cells/gain_cell.toml cells/gc_tile.spice
 VIEWS := build/gds/gc_tile.gds build/gds/gc_array_16x16.gds build/netlist/gc_tile.spice build/netlist/gc_array_16x16.spice
 
 .PHONY: all install test signoff study clean
@@ -25,8 +26,11 @@ test: $(VENV)/installed
 signoff: all
 	signoff run signoff/gc_array.toml
 
-study: $(VENV)/installed
-	$(PY) -m arnica_cells.study.rt_sizing
+study: $(VIEWS)
+	signoff extract signoff/gc_array.toml gc_tile gc_array_16x16
+	$(PY) -m arnica_cells.study.capacitor --ratio-file build/study/openrcx_ratio
+	$(PY) -m arnica_cells.study.cell --openrcx-ratio $$(cat build/study/openrcx_ratio)
+	$(PY) -m arnica_cells.study.read_column --openrcx-ratio $$(cat build/study/openrcx_ratio)
 
 clean:
 	rm -rf build

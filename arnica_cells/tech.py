@@ -24,6 +24,10 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
     "NWell": (31, 0),
 }
 
@@ -63,12 +67,16 @@ RULES = {
     "M1.b": 180,    # Metal1 space
     "M1.c1": 50,    # Metal1 end-cap enclosure of Cont
     "M1.d": 90000,  # Metal1 area, nm2
+    "M1.e": 220,    # Metal1 space beside a line wider than 0.3 um over a run of more than 1 um
     # 5.17 Metal(n=2-5)
     "Mn.a": 200,    # Metal2..5 width
     "Mn.b": 210,    # Metal2..5 space
-    # 5.19 Via1 and 5.20 Via(n=2-4)
+    "Mn.d": 144000,  # Metal2..5 area, nm2
+    "Mn.e": 240,    # Metal2..5 space beside a line wider than 0.39 um over a run of more than 1 um
+    # 5.19 Via1 and 5.20 Via(n=2-4); Vn.a and Vn.c equal V1.a and Mn.c
     "V1.a": 190,    # Via1 width, exact
     "V1.c": 10,     # Metal1 enclosure of Via1
+    "Mn.c": 5,      # Metal(n) enclosure of Via(n-1), and Vn.c
     "Vn.c1": 50,    # Metal(n) end-cap enclosure of Via(n)
 }
 

@@ -36,10 +36,10 @@ def test_tile_layout_and_netlist_carry_the_same_sizes(cell_params):
 
 
 def test_changed_sizes_reach_both_views(cell_params):
-    wider = params.GainCell(0.3, 0.13, 0.5, 3.0, 2, 2)
+    wider = params.GainCell(0.3, 0.13, 0.5, 0.5, 3.6, 2, 2)
     layout = new_layout()
     tile = gc_tile(layout, wider)
-    assert gate_sizes(tile.cell) == netlist_sizes(netlist.gc_tile(wider), "gc_tile") == [(0.3, 0.13), (0.5, 3.0)]
+    assert gate_sizes(tile.cell) == netlist_sizes(netlist.gc_tile(wider), "gc_tile") == [(0.3, 0.13), (0.5, 0.5)]
 
 
 def test_matrix_holds_one_tile_per_bit(cell_params):
@@ -64,14 +64,43 @@ def test_mirrored_neighbours_share_the_edge_stacks(cell_params):
     matrix = gc_matrix(layout, cell_params)
     tile = matrix.tile
     vias = region(matrix.cell, "Via1")
-    # two tiles meet on each inner column edge, and each stack there is drawn once
-    wwl_stacks = vias.interacting(db.Region(db.Box(2 * tile.width - 1, 0, 2 * tile.width + 1, 2 * tile.height)))
-    assert wwl_stacks.count() == 2
+    # on an inner column edge: the WWL stacks of two rows and the VDD stack of four tiles, each drawn once
+    edge = vias.interacting(db.Region(db.Box(2 * tile.width - 1, 0, 2 * tile.width + 1, 2 * tile.height)))
+    assert edge.count() == 3
+    corner = vias.interacting(db.Region(db.Box(2 * tile.width - 1, tile.height - 1, 2 * tile.width + 1, tile.height + 1)))
+    assert corner.count() == 1
 
 
-def test_too_short_read_transistor_is_refused():
-    with pytest.raises(DrawError, match="rt_l"):
-        gc_tile(new_layout(), params.load(CASES / "short_read.toml"))
+def test_tile_too_low_for_the_capacitor_is_refused():
+    with pytest.raises(DrawError, match=r"height = 2.0 um .*storage-node comb"):
+        gc_tile(new_layout(), params.load(CASES / "low_tile.toml"))
+
+
+def test_read_transistor_too_wide_for_one_contact_is_refused():
+    with pytest.raises(DrawError, match=r"rt_w = 0.7 um.*Cnt.b"):
+        gc_tile(new_layout(), params.load(CASES / "wide_read.toml"))
+
+
+def test_capacitor_fingers_stay_off_the_wordlines_and_the_neighbours(cell_params):
+    layout = new_layout()
+    tile = gc_tile(layout, cell_params)
+    wordlines = region(tile.cell, "Metal3") & db.Region(db.Box(0, 0, tile.width, tile.rwl_y + 100))
+    pitch = db.Region(db.Box(0, 0, tile.width, tile.height))
+    for name in ("Metal4", "Metal5"):
+        sn, vdd = tile.capacitor[name]
+        # a VDD plate lies over both wordline tracks, with no SN finger above them
+        assert (wordlines - vdd).is_empty(), name
+        assert sn.separation_check(wordlines, 300).is_empty(), name
+        # SN stays inside the pitch box, a finger's width and space from every edge
+        assert (sn - pitch.sized(-300)).is_empty(), name
+    sn, vdd = tile.capacitor["Metal1"]
+    assert (sn & vdd).is_empty()
+
+
+def test_capacitor_is_wiring_only(cell_params):
+    layout = new_layout()
+    tile = gc_tile(layout, cell_params)
+    assert len(gate_sizes(tile.cell)) == 2
 
 
 def test_odd_row_count_is_refused():

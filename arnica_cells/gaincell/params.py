@@ -9,6 +9,7 @@ DEFAULT = Path(__file__).resolve().parents[2] / "cells" / "gain_cell.toml"
 SCHEMA = {
     "write_transistor": {"w": float, "l": float},
     "read_transistor": {"w": float, "l": float},
+    "tile": {"height": float},
     "array": {"rows": int, "columns": int},
 }
 
@@ -23,6 +24,7 @@ class GainCell:
     wt_l: float
     rt_w: float
     rt_l: float
+    height: float
     rows: int
     columns: int
 
@@ -61,4 +63,4 @@ def load(path=DEFAULT):
 
     return GainCell(values["write_transistor.w"], values["write_transistor.l"],
                     values["read_transistor.w"], values["read_transistor.l"],
-                    values["array.rows"], values["array.columns"])
+                    values["tile.height"], values["array.rows"], values["array.columns"])

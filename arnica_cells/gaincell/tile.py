@@ -1,13 +1,15 @@
-"""The gain-cell tile: WT and RT of one bit, drawn to be mirrored in both directions.
+"""The gain-cell tile: WT, RT and the storage-node capacitor C_X of one bit, drawn to be mirrored
+in both directions.
 
-The tile's pitch box runs from (0, 0) to (width, height). Structures that neighbours share are
-centred on the pitch box's edges: the WWL contact stack on the left edge (shared with the tile
-mirrored to the left), the RWL stack on the right edge, and the WBL and RBL diffusion contacts on
-the bottom edge (shared with the row mirrored below). Nothing else comes within half a spacing of
-an edge, so every mirrored neighbour is clean.
+The tile's pitch box runs from (0, 0) to (width, height). The devices sit in a band along the
+bottom edge, which they share with the row mirrored below (WBL and RBL diffusion contacts), with
+the WWL stack on the left edge and the RWL stack on the right edge. Above them, C_X fills the rest
+of the tile: SN combs on Metal4 and Metal5 between VDD combs, an SN finger between VDD fingers on
+Metal1, and a VDD plate on Metal3 that keeps the bitlines out of the combs' field. The NWell tie,
+its VDD rail and the VDD via stack lie on the top edge, shared with the row mirrored above.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -19,6 +21,14 @@ M1_PAD = 310
 M2_PAD_W, M2_PAD_H = 240, 600
 POLY_PAD = 310
 
+# Storage-node capacitor (nm)
+TOOTH = 260          # SN comb teeth and spine on Metal4 and Metal5
+EDGE_TOOTH = 200     # VDD teeth centred on the left and right edges, shared with the neighbour
+M1_FINGER = 300      # Metal1 SN finger and VDD fingers, at most M1.e's 0.3 um
+SHIELD_MARGIN = 180  # Metal3 plate and Metal4 plate beyond the RWL track and the SN spine
+SN_PAD = (330, 440)  # Metal2 and Metal3 pads of the SN via stack, rule Mn.d
+VDD_PAD = (200, 740)  # Metal2 pad of the VDD via stack on the corner
+
 
 @dataclass
 class Tile:
@@ -28,10 +38,11 @@ class Tile:
     wbl_x: int
     rbl_x: int
     wwl_y: int
-    rwl_y: int
+    rwl_y: int            # of the RWL track on Metal3
     vdd_y: int
     wt: object
     rt: object
+    capacitor: dict = field(default_factory=dict)   # layer: (SN region, VDD region)
 
 
 def _box(layout, cell, name, *coords):
@@ -50,7 +61,7 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     """Draw the tile from a GainCell parameter set and return a Tile."""
     if layout.cell(name):
         raise DrawError(f"a cell named {name} already exists in this layout")
-    for key in ("wt_w", "wt_l", "rt_w", "rt_l"):
+    for key in ("wt_w", "wt_l", "rt_w", "rt_l", "height"):
         try:
             snap(getattr(params, key))
         except ValueError as error:
@@ -62,6 +73,7 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
         raise DrawError(f"wt_w = {params.wt_w} or rt_w = {params.rt_w} um: the tile has room for one "
                         f"contact per diffusion, so each width must stay below {(2 * rule('Cnt.a') + rule('Cnt.b') + 2 * rule('Cnt.c')) / 1000} um (rules Cnt.b and Cnt.c)")
     cell = layout.create_cell(name)
+    height = snap(params.height)
 
     half_v, half_c, half_m1, half_mn = rule("V1.a") // 2, rule("Cnt.a") // 2, rule("M1.a") // 2, rule("Mn.a") // 2
     wt_half = max(wt.activ.height(), 300) // 2      # Activ half-width across the contacts
@@ -72,17 +84,18 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     landing_h = min(430, (drain_m1 - rule("M1.b")) // 5 * 10)
     landing_w = max(rule("V1.a") + 2 * rule("V1.c"), -(-rule("M1.d") // landing_h // 10) * 10)
 
-    # Columns, left to right
+    # Columns, left to right: WWL stack, WT, the SN contact on RT's gate, RT, RWL stack
     wbl_x = up(max(M1_PAD // 2 + rule("M1.b") + landing_w // 2,
                    M2_PAD_W // 2 + rule("Mn.b") + half_mn,
+                   VDD_PAD[0] // 2 + rule("Mn.b") + half_mn,
                    half_c + rule("Cnt.e") + wt_half,
                    POLY_PAD // 2 + rule("Gat.d") + wt_half))
     wt_gate_end = wbl_x + wt.w // 2 + rule("Gat.c")
-    sn_contact_left = wbl_x + wt_half + rule("Cnt.e")
-    rt_poly_left = wt_gate_end + rule("Gat.b")
-    rbl_x = up(max(rt_poly_left + rule("Gat.c"), sn_contact_left + rule("Cnt.a") + rule("Cnt.e")) + rt_half)
+    sn_poly_left = wt_gate_end + rule("Gat.b")
+    sn_contact_left = sn_poly_left + rule("Cnt.d")
+    rbl_x = up(sn_contact_left + rule("Cnt.a") + rule("Cnt.e") + rt_half)
     rt_poly_right = rbl_x + rt_half + rule("Gat.c")
-    width = up(max(rbl_x + rule("Mn.a") // 2 + rule("Mn.b") + M2_PAD_W // 2,
+    width = up(max(rbl_x + half_mn + rule("Mn.b") + M2_PAD_W // 2,
                    rt_poly_right + rule("Gat.b") // 2,
                    rbl_x + rt_half + rule("Act.b") // 2))
 
@@ -97,14 +110,12 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     wt_gate = wt.gates[0].transformed(wt_trans)
     rt_gate = rt.gates[0].transformed(rt_trans)
     sn_y = wt.columns[1] - wt.columns[0]
-    rwl_y = rt.columns[1] - rt.columns[0]
+    source_y = rt.columns[1] - rt.columns[0]
     wwl_y = wt_gate.center().y
     wt_activ = wt.activ.transformed(wt_trans)
     rt_activ = rt.activ.transformed(rt_trans)
-
-    height = up(max(rt_activ.top + rule("Act.b") // 2,
-                    rwl_y + M1_PAD // 2 + rule("M1.b") // 2,
-                    rwl_y + half_v + rule("Vn.c1") + rule("Mn.b") // 2))
+    wt_m1 = wt.metal["D"][0].transformed(wt_trans)
+    rt_m1 = rt.metal["D"][0].transformed(rt_trans)
 
     # WWL: poly from the stack on the left edge to past the WT gate
     _box(layout, cell, "GatPoly", -POLY_PAD // 2, wwl_y - POLY_PAD // 2, POLY_PAD // 2, wwl_y + POLY_PAD // 2)
@@ -116,20 +127,17 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     _box(layout, cell, "Metal2", -M2_PAD_W // 2, m2_bottom, M2_PAD_W // 2, m2_bottom + M2_PAD_H)
     wwl = _box(layout, cell, "Metal3", -half_v - rule("Vn.c1"), wwl_y - half_mn, width, wwl_y + half_mn)
 
-    # SN: WT drain to a poly contact on the RT gate, which reaches over above the WT gate
-    sn_pad_bottom = up(wt_gate.top + rule("Gat.b"))
-    sn_contact = db.Box(sn_contact_left, sn_pad_bottom + rule("Cnt.d"),
-                        sn_contact_left + 2 * half_c, sn_pad_bottom + rule("Cnt.d") + 2 * half_c)
-    if sn_contact.top + rule("Cnt.d") > rt_gate.top:
-        raise DrawError(f"rt_l = {params.rt_l} um is too short to take the storage-node contact beside the write gate "
-                        f"(rules Gat.b and Cnt.d need {(sn_contact.top + rule('Cnt.d') - rt_gate.bottom) / 1000} um)")
-    _box(layout, cell, "GatPoly", sn_contact.left - rule("Cnt.d"), sn_pad_bottom, rt_activ.left, sn_contact.top + rule("Cnt.d"))
+    # SN: WT drain to a poly contact on RT's gate, drawn out to the left of RT
+    gate_middle = rt_gate.center().y
+    sn_contact = db.Box(sn_contact_left, gate_middle - half_c, sn_contact_left + 2 * half_c, gate_middle + half_c)
+    sn_pad = sn_contact.enlarged(rule("Cnt.d"), rule("Cnt.d"))
+    if sn_pad.bottom < rule("Gat.b") // 2:
+        raise DrawError(f"rt_l = {params.rt_l} um puts the storage-node contact too close to the row mirrored below (rule Gat.b)")
+    cell.shapes(layer(layout, "GatPoly")).insert(sn_pad)
+    _box(layout, cell, "GatPoly", sn_pad.left, rt_gate.bottom, rt_activ.left, rt_gate.top)
     cell.shapes(layer(layout, "Cont")).insert(sn_contact)
-    wt_drain_x = wbl_x
-    _box(layout, cell, "Metal1", wt_drain_x - half_m1, sn_contact.bottom, sn_contact.right + rule("M1.c1"), sn_contact.top)
-    if abs(sn_y - sn_contact.center().y) > 0:
-        low, high = sorted((sn_y, sn_contact.center().y))
-        _box(layout, cell, "Metal1", wt_drain_x - half_m1, low, wt_drain_x + half_m1, high)
+    sn_bar = _box(layout, cell, "Metal1", wt_m1.left, sn_y - half_c, sn_contact.right, sn_y + half_c)
+    _box(layout, cell, "Metal1", sn_contact.left, sn_contact.bottom - rule("M1.c1"), sn_contact.right, sn_bar.top)
 
     # Bitline landings on the bottom edge, shared with the row below
     for x in (wbl_x, rbl_x):
@@ -138,37 +146,97 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     wbl = _box(layout, cell, "Metal2", wbl_x - half_mn, -half_v - rule("Vn.c1"), wbl_x + half_mn, height)
     rbl = _box(layout, cell, "Metal2", rbl_x - half_mn, -half_v - rule("Vn.c1"), rbl_x + half_mn, height)
 
-    # RWL: RT source to the stack on the right edge
-    _box(layout, cell, "Metal1", rbl_x - half_m1, rwl_y - half_m1, width, rwl_y + half_m1)
-    _box(layout, cell, "Metal1", width - M1_PAD // 2, rwl_y - M1_PAD // 2, width + M1_PAD // 2, rwl_y + M1_PAD // 2)
-    _via_stack(layout, cell, width, rwl_y, ("Via1", "Via2"))
-    m2_top = rwl_y + half_v + rule("Vn.c1")
+    # RWL: RT source to the stack on the right edge, with its Metal3 track clear of WWL's
+    rwl_y = up(max(source_y, wwl_y + 2 * half_mn + rule("Mn.b")))
+    _box(layout, cell, "Metal1", rbl_x - half_m1, source_y - half_m1, width, source_y + half_m1)
+    _box(layout, cell, "Metal1", width - M1_PAD // 2, source_y - M1_PAD // 2, width + M1_PAD // 2, source_y + M1_PAD // 2)
+    _via_stack(layout, cell, width, source_y, ("Via1",))
+    _via_stack(layout, cell, width, rwl_y, ("Via2",))
+    m2_top = max(rwl_y + half_v + rule("Vn.c1"), source_y - half_v - rule("Vn.c1") + M2_PAD_H)
     _box(layout, cell, "Metal2", width - M2_PAD_W // 2, m2_top - M2_PAD_H, width + M2_PAD_W // 2, m2_top)
     rwl = _box(layout, cell, "Metal3", 0, rwl_y - half_mn, width + half_v + rule("Vn.c1"), rwl_y + half_mn)
 
-    # NWell tie under a Metal1 VDD rail, in the free space beside RT above the SN contact
+    # NWell tie under the Metal1 VDD rail on the top edge, shared with the row above
     size, inset = rule("Cnt.a"), rule("Cnt.c")
-    tie_right = rt_activ.left - rule("pSD.i") - rule("pSD.d1")
-    tie_bottom = up(max(wt_activ.top + rule("pSD.c"), sn_contact.top + rule("Cnt.d"), wt_gate.top + rule("pSD.i"))
-                    + rule("pSD.d1"))
-    tie_width = size + 2 * inset
-    tie = db.Box(tie_right - tie_width, tie_bottom, tie_right, tie_bottom + max(tie_width, up(-(-rule("Act.d") // tie_width))))
-    if tie.bottom - wt_activ.top < rule("Act.b") or tie.top + rule("Cnt.c") > rt_gate.top:
-        raise DrawError(f"rt_l = {params.rt_l} um leaves no room for the NWell tie beside RT (rules Act.b, pSD.i and pSD.d1)")
+    tie = db.Box(0, height - half_c - inset, width, height + half_c + inset)
     cell.shapes(layer(layout, "Activ")).insert(tie)
-    vdd_y = tie.center().y
-    _box(layout, cell, "Cont", tie.center().x - size // 2, vdd_y - size // 2, tie.center().x + size // 2, vdd_y + size // 2)
-    vdd = _box(layout, cell, "Metal1", 0, vdd_y - size // 2, width, vdd_y + size // 2)
+    pitch = size + rule("Cnt.b") + 20
+    count = (width - 2 * inset - size) // pitch + 1
+    first = (width - (count - 1) * pitch - size) // 10 * 5
+    for n in range(count):
+        x = first + n * pitch
+        _box(layout, cell, "Cont", x, height - half_c, x + size, height + half_c)
+    rail_half = half_v + rule("V1.c")
+    vdd = _box(layout, cell, "Metal1", -half_v - rule("Vn.c1"), height - rail_half, width, height + rail_half)
 
-    # Implant over both devices, open over the tie; the opening keeps rule pSD.l's area
+    # VDD via stack on the top-left corner, shared by four tiles
+    _via_stack(layout, cell, 0, height, ("Via1", "Via2", "Via3", "Via4"))
+    _box(layout, cell, "Metal2", -VDD_PAD[0] // 2, height - VDD_PAD[1] // 2, VDD_PAD[0] // 2, height + VDD_PAD[1] // 2)
+
+    # Heights of the capacitor: the Metal3 plate keeps a strip between this SN pad and the mirrored one above
+    plate_bottom = rwl_y + half_mn + rule("Mn.e")
+    shield_top = rwl_y + half_mn + SHIELD_MARGIN
+    stack_y = height - half_mn - rule("Mn.b") - SN_PAD[1] // 2
+    stack_x = (wbl_x + rbl_x) // 10 * 5
+
+    # SN via stack from the Metal1 finger up to the comb spines, between the bitlines
+    pad = db.Box(stack_x - SN_PAD[0] // 2, stack_y - SN_PAD[1] // 2, stack_x + SN_PAD[0] // 2, stack_y + SN_PAD[1] // 2)
+    if pad.left - rule("Mn.b") < wbl_x + half_mn or pad.right + rule("Mn.b") > rbl_x - half_mn:
+        raise DrawError(f"wt_w = {params.wt_w}, rt_w = {params.rt_w} um leave no room for the storage-node "
+                        f"Metal2 pad between the bitlines (rules Mn.b and Mn.d)")
+    _via_stack(layout, cell, stack_x, stack_y, ("Via1", "Via2", "Via3", "Via4"))
+    for metal in ("Metal2", "Metal3"):
+        cell.shapes(layer(layout, metal)).insert(pad)
+
+    # Metal1: the SN finger up the middle, narrow beside the RWL wire, VDD fingers under the bitlines into the rail
+    finger_top = vdd.bottom - rule("M1.b")
+    sn_finger = db.Box(stack_x - M1_FINGER // 2, sn_bar.bottom, stack_x + M1_FINGER // 2, finger_top)
+    vdd_fingers = [
+        db.Box(sn_finger.left - rule("M1.b") - M1_FINGER, max(wt_m1.top, sn_bar.top) + rule("M1.b"),
+               sn_finger.left - rule("M1.b"), vdd.bottom),
+        db.Box(sn_finger.right + rule("M1.b"), up(max(rt_m1.top, source_y + M1_PAD // 2) + rule("M1.b")),
+               sn_finger.right + rule("M1.b") + M1_FINGER, vdd.bottom),
+    ]
+    neck = db.Box(sn_finger.left, sn_bar.bottom, sn_finger.left + rule("M1.a"), vdd_fingers[1].bottom)
+    sn_finger = db.Box(sn_finger.left, vdd_fingers[1].bottom, sn_finger.right, finger_top)
+    if sn_finger.right + rule("M1.b") > rt_m1.left or finger_top - sn_finger.bottom < SN_PAD[1]:
+        raise DrawError(f"rt_w = {params.rt_w} um or height = {params.height} um: the Metal1 SN finger does not fit "
+                        f"between the RWL wire and the VDD rail (rule M1.b)")
+    for box in (sn_finger, neck, *vdd_fingers):
+        cell.shapes(layer(layout, "Metal1")).insert(box)
+
+    # Metal3: VDD plate over the capacitor, with a hole around the SN pad
+    plate = db.Region(db.Box(-half_v - rule("Vn.c1"), plate_bottom, width, height + half_mn)) - db.Region(
+        pad.enlarged(rule("Mn.b"), rule("Mn.b")))
+    cell.shapes(layer(layout, "Metal3")).insert(plate)
+
+    # Metal4 and Metal5: SN comb hanging from its spine, VDD comb rising from a plate over the wordlines
+    spine = db.Box(EDGE_TOOTH // 2 + rule("Mn.b"), stack_y - TOOTH // 2, width - EDGE_TOOTH // 2 - rule("Mn.b"), stack_y + TOOTH // 2)
+    comb_bottom = shield_top + rule("Mn.b")
+    middle_width = spine.width() - 2 * TOOTH - 2 * rule("Mn.b")
+    teeth = [db.Box(spine.left, comb_bottom, spine.left + TOOTH, spine.top),
+             db.Box(spine.right - TOOTH, comb_bottom, spine.right, spine.top)]
+    middle = db.Box(teeth[0].right + rule("Mn.b"), 0, teeth[1].left - rule("Mn.b"), spine.bottom - rule("Mn.b"))
+    if middle_width < rule("Mn.a") or spine.bottom - comb_bottom < TOOTH + rule("Mn.b") or pad.bottom - rule("Mn.b") - rule("Mn.a") < plate_bottom:
+        raise DrawError(f"height = {params.height} um leaves no room for the storage-node comb above the devices "
+                        f"(rules Mn.a, Mn.b and Mn.e)")
+    sn_comb = db.Region(spine) + db.Region(teeth)
+    vdd_comb = db.Region([
+        db.Box(-EDGE_TOOTH // 2, 0, EDGE_TOOTH // 2, height + half_mn),
+        db.Box(width - EDGE_TOOTH // 2, 0, width + EDGE_TOOTH // 2, height + half_mn),
+        db.Box(-half_v - rule("Vn.c1"), height - half_mn, width + EDGE_TOOTH // 2, height + half_mn),
+        db.Box(-EDGE_TOOTH // 2, 0, width + EDGE_TOOTH // 2, shield_top),
+        middle,
+    ]).merged()
+    for metal in ("Metal4", "Metal5"):
+        cell.shapes(layer(layout, metal)).insert(sn_comb)
+        cell.shapes(layer(layout, metal)).insert(vdd_comb)
+
+    # Implant over both devices
     activ = wt_activ + rt_activ
-    opening = tie.enlarged(rule("pSD.d1"), rule("pSD.d1"))
-    opening = db.Box(opening.left, opening.bottom, opening.right,
-                     max(opening.top, opening.bottom + up(-(-rule("pSD.l") // opening.width()))))
-    psd = db.Region(activ.enlarged(rule("pSD.i"), rule("pSD.i"))) - db.Region(opening)
-    cell.shapes(layer(layout, "pSD")).insert(psd)
-    nwell = activ.enlarged(rule("NW.c"), rule("NW.c")) + db.Box(0, 0, width, height)
-    _box(layout, cell, "NWell", *_coords(nwell))
+    cell.shapes(layer(layout, "pSD")).insert(activ.enlarged(rule("pSD.i"), rule("pSD.i")))
+    nwell = activ.enlarged(rule("NW.c"), rule("NW.c")) + db.Box(0, 0, width, height) + tie.enlarged(rule("NW.e"), rule("NW.e"))
+    _box(layout, cell, "NWell", nwell.left, nwell.bottom, nwell.right, nwell.top)
 
     if labels:
         for text, where, name in (("WBL", wbl, "Metal2.text"), ("RBL", rbl, "Metal2.text"),
@@ -176,8 +244,7 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
                                   ("VDD", vdd, "Metal1.text")):
             cell.shapes(layer(layout, name)).insert(db.Text(text, db.Trans(where.center())))
 
-    return Tile(cell, width, height, wbl_x, rbl_x, wwl_y, rwl_y, vdd_y, wt, rt)
-
-
-def _coords(box):
-    return box.left, box.bottom, box.right, box.top
+    m1_sn = (db.Region(sn_finger) + db.Region(neck) + db.Region(sn_bar)).merged()
+    capacitor = {"Metal1": (m1_sn, db.Region(vdd_fingers) + db.Region(vdd)),
+                 "Metal4": (sn_comb, vdd_comb), "Metal5": (sn_comb, vdd_comb)}
+    return Tile(cell, width, height, wbl_x, rbl_x, wwl_y, rwl_y, height, wt, rt, capacitor)

@@ -2,6 +2,9 @@
 w = 0.15
 l = 0.13
 
+[tile]
+height = 3.6
+
 [array]
 rows = 16
 columns = 16

@@ -3,8 +3,11 @@ w = "0.15u"
 l = 0.13
 
 [read_transistor]
-w = 0.4
-l = 4.0
+w = 0.3
+l = 0.3
+
+[tile]
+height = 3.6
 
 [array]
 rows = 16

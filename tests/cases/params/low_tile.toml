@@ -3,8 +3,11 @@ w = 0.15
 l = 0.13
 
 [read_transistor]
-w = 0.4
-l = 0.5
+w = 0.3
+l = 0.3
+
+[tile]
+height = 2.0
 
 [array]
 rows = 16
