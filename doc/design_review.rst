@@ -31,17 +31,17 @@ lives.
    * - 2
      - A stored '1' exceeds the 1.5 V rating during a read at ff with a 1 fF storage node.
      - serious
-     - C_SN of 2.5 fF or more from the read transistor's gate. The tile now uses RT 0.4/4.0 um,
-       which gives 3.0 fF or more before extraction (Gain-cell read transistor sizing, section
-       Results).
+     - C_SN of 2.5 fF or more. The first tile took it from a 4 um RT gate, which read too slowly
+       (row 12). The tile now takes it from the wiring capacitor C_X (Gain-cell study, section
+       Results on the extracted tile).
      - Sizing done. Open: the pattern bench's stress row.
    * - 3
      - The minimum-VDD bound misses the simulated minimum by more than 100 mV when alpha is 0.10
        to 0.16.
      - serious
-     - alpha of 0.05 or less. With RT 4 um long, alpha for a stored '1' is 0.041 to 0.046 before
-       extraction.
-     - Sizing done. Open: the vmin row and the tile's alpha bench.
+     - alpha of 0.05 or less. With RT 0.3/0.3 um and C_X, alpha('1') of the extracted tile is
+       0.020 to 0.041 over the corners and both estimates of C_X.
+     - Sizing done: ``make study`` (cell study). Open: the vmin row.
    * - 4
      - The park-level budget has no margin for the spread of a 30-sample estimate.
      - serious
@@ -155,10 +155,86 @@ Findings of the first layout
    * - L2
      - C_SN of 2.5 fF with alpha of 0.05 needs RT about 4 um long. With a stored '0', the RWL edge
        turns RT on and its channel lifts SN by 0.27 to 0.38 of VDD, so the read current of a
-       floating '0' is 9 to 18 times lower than with the gate held (Gain-cell read transistor
-       sizing, section Limits and risk). A read of '0' may then not charge RBL past the sense trip
-       point within the 10 ns access row.
+       floating '0' is 9 to 18 times lower than with the gate held. A read of '0' may then not
+       charge RBL past the sense trip point within the 10 ns access row.
      - serious
-     - None yet. The sense path and the RWL driver are sized against it, and the read bench
-       measures it. A lower stored '0' or a different read scheme are the options if they can't.
-     - Open: unbuilt:cell:rbl_sense:floating_zero_read and gc_array:spec:access.
+     - The cell change of row 12: RT 0.3/0.3 um with the wiring capacitor C_X, which brings
+       alpha('0') to 0.035 to 0.086.
+     - Done for the cell: ``make study`` (read column, 0.632 ns to 0.3 V at ss on the derated
+       netlist). Open: gc_array:spec:access, with the sense path.
+
+Findings of the cell change
+---------------------------
+
+Rows 12 to 15 came from the review of the cell change, which was made by reading, hand
+calculation and a few short runs. Rows C1 to C3 were found while drawing the new tile, from its
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The landed cell can't be read in time. RT's channel couples 0.3 to 0.44 of the RWL swing into
+       a stored '0', and the extracted array brought RBL0 to 0.29 V only 32 ns after the RWL edge
+       at ss.
+     - serious
+     - RT 0.3/0.3 um and C_X of Metal4, Metal5 and Metal1 fingers to VDD. C_SN is 6.90 fF as
+       extracted and 3.43 fF with C_X at its OpenRCX value, worst at ff.
+     - Done: ``make study``, cell study and read column (0.493 ns and 0.632 ns to 0.3 V at ss).
+       Later the access rows.
+   * - 13
+     - The planted wider-WT faults no longer fail, because their widths came from a 1 fF node.
+     - serious
+     - Size both patches by runs on the patched copy. Note that signoff simulates Magic's netlist,
+       where C_SN is 6.9 fF and not 3 fF, so the widths must be taken on that netlist.
+     - Open: unbuilt:fault:wide_write_transistor and unbuilt:fault:wide_write_transistor_step,
+       with the hold bench.
+   * - 14
+     - The alpha('1') comparison can't agree on a correct cell, since the extracted netlist holds
+       wiring only and RT's overlap lives in the model.
+     - moderate
+     - The hand value adds RT's and WT's model capacitances at the '1' bias, from one
+       operating-point run, to the extracted wiring.
+     - Done: cell study, which fails beyond 30 % (6.7 % and 6.3 % at tt).
+   * - 15
+     - Magic reports about twice the lateral coupling of the kit's OpenRCX tables at minimum
+       spacing, so every signoff bench sees a C_X twice as large as it probably is.
+     - moderate
+     - C_X is sized on the OpenRCX value, with no Metal1 coupling since those tables give none.
+       The cell study and the read column also run with every SN-to-VDD capacitor derated to it
+       (ratio 0.4218). Both targets are met there, so no 'tool:' row is needed.
+     - Done: ``make study`` (capacitor, cell study, read column) and tests/test_capacitor.py.
+       Open: the stress rows are still to be run on a derated netlist, with the hold and pattern
+       benches.
+   * - C1
+     - The first comb drawn for the new tile put the SN spine and its via stack just above the
+       RWL track, in a notch of the Metal3 plate. Extraction gave 0.104 fF from RWL to SN, so by
+       the hand formula of row 14, alpha('1') at the OpenRCX C_SN would have been about 0.055.
+     - serious
+     - The SN spine and its stack moved to the top edge, inside a closed hole of the Metal3
+       plate, and the Metal1 SN finger narrows beside RT's source. RWL to SN is now 0.046 fF.
+     - Done: cell study (alpha('1') 0.0405 at ff, derated) and
+       test_capacitor_fingers_stay_off_the_wordlines_and_the_neighbours.
+   * - C2
+     - In the first array, neighbouring storage nodes were coupled by up to 0.30 fF, about 7 % of
+       C_SN, so writing one cell moved its neighbour.
+     - moderate
+     - VDD teeth on the tile's left and right edges, a VDD rail and spine on its top edge, and no
+       SN shape within 0.3 um of an edge on Metal4 and Metal5. The largest coupling between two
+       storage nodes of the new array is 0.048 fF.
+     - Done: the same test, and the extracted array of the run of Tue Dec 22 01:04 UTC 2026.
+   * - C3
+     - WBL and RBL couple 0.166 fF and 0.134 fF into SN, mostly through the SN Metal2 pad, which
+       must sit between the two bitlines and keep Metal2's minimum area. A full swing of WBL
+       moves a held node by about 58 mV at the OpenRCX C_SN.
+     - moderate
+     - None: no narrower pad meets rules Mn.b and Mn.d between the bitlines. The margin is taken
+       from the benches.
+     - Open: gc_array:spec:bit_errors (writes of opposite data on the same WBLs while a word is
+       held) and gc_array:spec:retention.

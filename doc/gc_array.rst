@@ -5,11 +5,15 @@ The tile
 --------
 
 Each bit is one gc_tile: the write transistor WT (0.15/0.13 um) and the read transistor RT
-(0.4/4.0 um), both sg13_lv_pmos in the n-well at VDD. RT is long because its gate is the storage
-node. It must give C_SN of 2.5 fF or more with alpha, the share of a read edge that couples into
-SN, at 0.05 or less (Gain-cell read transistor sizing, section Results). Both devices stand
-vertically, with the channel along the bitlines, so that their diffusion contacts fall on the
-tile's bottom edge.
+(0.3/0.3 um), both sg13_lv_pmos in the n-well at VDD, and the storage-node capacitor C_X. RT is
+short so that it reads fast, and C_X gives the storage node SN its capacitance. C_X is wiring
+only, so LVS sees the two transistors and extraction measures the capacitor (Gain-cell study,
+section The capacitor).
+
+The devices stand vertically along the bottom edge, with the channel along the bitlines, so that
+their diffusion contacts fall on that edge and are shared with the row mirrored below. SN runs on
+Metal1 from the WT drain to a poly contact on RT's gate, drawn out to the left of RT. The rest of
+the tile, about three quarters of its height, holds C_X.
 
 .. list-table::
    :header-rows: 1
@@ -22,31 +26,49 @@ tile's bottom edge.
      - over the WT and RT columns, with Via1 on the shared diffusion contacts
    * - WWL, RWL
      - Metal3, horizontal
-     - across the tile, with contact stacks on its left and right edges
+     - two tracks over the device band, with stacks on the tile's left and right edges
    * - SN
-     - Metal1 and poly
-     - from the WT drain to a poly contact on the RT gate, above the WT gate
+     - poly, Metal1 to Metal5
+     - the WT drain, RT's gate, a Metal1 finger up the middle of the tile, a via stack between
+       the bitlines near the top edge, and a comb of a spine and two teeth on Metal4 and Metal5
    * - VDD
-     - Metal1, horizontal
-     - a rail across the tile over an NWell tie beside RT
+     - Activ, Metal1 to Metal5
+     - an NWell tie and Metal1 rail on the top edge; Metal1 fingers under both bitlines; a Metal3
+       plate over the capacitor; on Metal4 and Metal5 a comb of three teeth and a plate over
+       the device band; joined by a via stack on the top-left corner
 
-The tile is drawn to be mirrored in both directions, and neighbours share what lies on its edges.
-The tile mirrored to the left shares the WWL stack (poly contact, Via1, Via2), the tile mirrored to
-the right shares the RWL stack, and the row mirrored below shares the WBL and RBL diffusion
-contacts. Every other shape keeps half a spacing from the edges. The tile carries its own NWell tie
-so that it also meets the kit's latch-up rule LU.a when it stands alone.
+The capacitor's other plate is VDD. The tile already carries VDD as its n-well, its bulk
+terminals and its well tie, so it needs no new net, and every capacitance on SN (junctions, RT's
+gate and the fingers) then refers to the one supply. A slow move of VDD moves SN with the n-well
+and with the high level of RWL, so RT's gate drive on a read and the junction bias on a hold stay
+as they were.
 
-Sizes come from cells/gain_cell.toml, which both the layout generator and the netlist writer read.
-The schematic is the hand-written subcircuit cells/gc_tile.spice.
+Each SN finger has VDD on both sides and VDD between it and the wordlines. The SN comb hangs from
+its spine near the top edge and its teeth end above the Metal4 VDD plate, which covers both
+wordline tracks with 0.18 um to spare. The Metal3 VDD plate lies between the combs and the
+bitlines, with a closed hole around the SN pad. The VDD teeth on the left and right edges are
+shared with the mirrored neighbours, so no SN finger faces another tile's SN.
+
+The tile is drawn to be mirrored in both directions. The tile mirrored to the left shares the
+WWL stack, the tile mirrored to the right shares the RWL stack, the row mirrored below shares the
+bitline contacts, and the row mirrored above shares the NWell tie, the VDD rail and the top VDD
+spine. The VDD via stack sits on the top-left corner and serves four tiles. The tile carries its
+own NWell tie so that it also meets the kit's latch-up rule LU.a when it stands alone.
+
+Sizes come from cells/gain_cell.toml, which both the layout generator and the netlist writer
+read. Its tile height sets the length of the capacitor's teeth. The schematic is the hand-written
+subcircuit cells/gc_tile.spice.
 
 The cell matrix
 ---------------
 
 gc_array_16x16 holds 16 x 16 tiles, with odd columns mirrored about the vertical axis and odd rows
 about the horizontal axis. One NWell covers the matrix, ringed by an NWell tie at VDD that takes
-each row's VDD rail, and a substrate tie at VSS rings the well. WWL and RWL leave on Metal3 to the
-left, WBL on Metal2 to the top and RBL on Metal2 to the bottom, where the drivers and the sense
-path will be placed. Each port is labelled on its metal at its end.
+each row pair's VDD rail, and a substrate tie at VSS rings the well. WWL and RWL leave on Metal3 to
+the left, WBL on Metal2 to the top and RBL on Metal2 to the bottom, where the drivers and the
+sense path will be placed. Each port is labelled on its metal at its end. Over the matrix, Metal4
+and Metal5 belong to the capacitor and the VDD combs, joined from tile to tile across the shared
+edges.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +90,7 @@ path will be placed. Each port is labelled on its metal at its end.
      - read bitlines, one a column
    * - VDD
      - Metal1
-     - NWell tie ring and the tiles' rails
+     - NWell tie ring and the row pairs' rails
    * - VSS
      - Metal1
      - substrate tie ring
@@ -77,8 +99,8 @@ Sizes
 -----
 
 The figures below come from ``python -m arnica_cells.build build``, run on
-Mon Dec 21 23:22 UTC 2026, and from ``signoff run signoff/gc_array.toml`` on the same build, which
-gives the area.
+Tue Dec 22 01:04 UTC 2026, and from ``signoff run signoff/gc_array.toml`` on the same build at
+01:05 UTC, which gives the area and passed drc, lvs and pex for both cells.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +108,12 @@ gives the area.
    * - Figure
      - Value
    * - Tile pitch
-     - 1.725 x 4.635 um, 8.00 um2 per bit
+     - 1.825 x 3.600 um, 6.57 um2 per bit
    * - Matrix with both tie rings
-     - 31.13 x 78.70 um, 2449.9 um2, 9.57 um2 per bit
+     - 32.90 x 62.14 um, 2044.4 um2, 7.99 um2 per bit
    * - Time to draw the matrix and its tile
      - 0.01 s
 
-The long RT sets the tile's height, and so its area. A shorter RT with more capacitance from its
-width would halve the area but raise alpha past 0.05.
+The first tile, with RT 0.4/4.0 um and no C_X, had a pitch of 1.725 x 4.635 um (8.00 um2 per
+bit). The short RT makes the tile 0.10 um wider, because the SN contact now sits beside RT's gate
+rather than above the write gate, and C_X sets its height.

@@ -3,8 +3,9 @@
 arnica-cells is a Python library of matched layout primitives for the IHP SG13G2 process at 1.2 V.
 It draws every shape with its own generators on klayout.db. The devices are the kit's
 sg13_lv_pmos and sg13_lv_nmos, with rppd resistors to follow for the park generator. The library
-is proved on a 16x16 two-port gain-cell eDRAM built from 2-PMOS cells. A product team places a drawn device, pair or guarded block from Python in a few
-lines:
+is proved on a 16x16 two-port gain-cell eDRAM built from 2-PMOS cells, each with a wiring
+capacitor on its storage node. A product team places a drawn device, pair or guarded block from
+Python in a few lines:
 
 ```python
 import klayout.db as db
@@ -38,6 +39,13 @@ which judges the layouts in build/ against the locked specification in signoff/.
 last line is `SIGNOFF PASS` is signed off. Everything that is still open stands in
 signoff/pending, one row each with its reason, and CI prints that list after every run.
 
+## Study
+
+`make study` extracts gc_tile and gc_array_16x16 with `signoff extract` and runs the cell study
+and the read-column check on the extracted netlists, once as extracted and once with the
+storage-node capacitor priced by the kit's OpenRCX tables (doc/gc_cell_study.rst). It takes about
+a minute on 8 cores, and CI runs it after the build.
+
 ## Layout
 
 | Path | Contents |
@@ -46,6 +54,7 @@ signoff/pending, one row each with its reason, and CI prints that list after eve
 | arnica_cells/devices.py | MOS generator: fingers, shared diffusion, contacts, implant, well and tie |
 | arnica_cells/gaincell/ | gain-cell tile and the cell matrix of gc_array_16x16 |
 | arnica_cells/netlist.py | schematic netlists, written apart from the layout code |
+| arnica_cells/study/ | capacitor estimate, cell study and read-column check on extracted netlists |
 | cells/ | hand-written leaf subcircuits and the gain-cell parameter set |
 | doc/ | design notes and the design-review table |
 | signoff/ | sign-off configuration, locked limits and the pending list |
