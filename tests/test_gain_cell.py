@@ -132,3 +132,15 @@ def test_leaf_without_a_value_fails(tmp_path):
 def test_missing_leaf_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="cannot read"):
         netlist.leaf("gc_tile", {}, cells=tmp_path)
+
+
+@pytest.mark.parametrize("rt_w, rt_l", [(0.5, 0.5), (0.3, 0.13), (0.15, 0.3)])
+def test_comb_teeth_stay_narrow_enough_for_minimum_space(rt_w, rt_l):
+    # a wider RT widens the tile, and the teeth must not pass the 0.39 um of rule Mn.e
+    layout = new_layout()
+    tile = gc_tile(layout, params.GainCell(0.15, 0.13, rt_w, rt_l, 3.6, 2, 2))
+    sn, vdd = tile.capacitor["Metal4"]
+    assert sn.sized(-196).is_empty()
+    middle = vdd & db.Region(db.Box(300, tile.height // 2, tile.width - 300, tile.height // 2 + 1))
+    assert middle.count() == 1 and middle.bbox().width() <= 390
+    assert gate_sizes(tile.cell) == sorted([(0.15, 0.13), (rt_w, rt_l)])

@@ -22,7 +22,8 @@ M2_PAD_W, M2_PAD_H = 240, 600
 POLY_PAD = 310
 
 # Storage-node capacitor (nm)
-TOOTH = 260          # SN comb teeth and spine on Metal4 and Metal5
+TOOTH = 260          # SN comb teeth and spine on Metal4 and Metal5, at the least
+WIDE = 390           # widest line that rule Mn.b still spaces (Mn.e)
 EDGE_TOOTH = 200     # VDD teeth centred on the left and right edges, shared with the neighbour
 M1_FINGER = 300      # Metal1 SN finger and VDD fingers, at most M1.e's 0.3 um
 SHIELD_MARGIN = 180  # Metal3 plate and Metal4 plate beyond the RWL track and the SN spine
@@ -79,8 +80,8 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     wt_half = max(wt.activ.height(), 300) // 2      # Activ half-width across the contacts
     rt_half = rt.w // 2
 
-    # Metal1 landing under each bitline Via1, as tall as the WT drain's Metal1 allows
-    drain_m1 = wt.columns[1] - wt.columns[0] - wt.metal["D"][0].width() // 2
+    # Metal1 landing under each bitline Via1, as tall as the Metal1 on the devices' far contacts allows
+    drain_m1 = min(device.columns[1] - device.columns[0] - device.metal["D"][0].width() // 2 for device in (wt, rt))
     landing_h = min(430, (drain_m1 - rule("M1.b")) // 5 * 10)
     landing_w = max(rule("V1.a") + 2 * rule("V1.c"), -(-rule("M1.d") // landing_h // 10) * 10)
 
@@ -93,7 +94,9 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     wt_gate_end = wbl_x + wt.w // 2 + rule("Gat.c")
     sn_poly_left = wt_gate_end + rule("Gat.b")
     sn_contact_left = sn_poly_left + rule("Cnt.d")
-    rbl_x = up(sn_contact_left + rule("Cnt.a") + rule("Cnt.e") + rt_half)
+    rbl_x = up(max(sn_contact_left + rule("Cnt.a") + rule("Cnt.e") + rt_half,
+                   sn_contact_left + rule("Cnt.a") + rule("M1.b") + landing_w // 2,
+                   wbl_x + 2 * half_mn + 2 * rule("Mn.b") + SN_PAD[0]))
     rt_poly_right = rbl_x + rt_half + rule("Gat.c")
     width = up(max(rbl_x + half_mn + rule("Mn.b") + M2_PAD_W // 2,
                    rt_poly_right + rule("Gat.b") // 2,
@@ -213,10 +216,15 @@ def gc_tile(layout, params, name="gc_tile", labels=True):
     # Metal4 and Metal5: SN comb hanging from its spine, VDD comb rising from a plate over the wordlines
     spine = db.Box(EDGE_TOOTH // 2 + rule("Mn.b"), stack_y - TOOTH // 2, width - EDGE_TOOTH // 2 - rule("Mn.b"), stack_y + TOOTH // 2)
     comb_bottom = shield_top + rule("Mn.b")
-    middle_width = spine.width() - 2 * TOOTH - 2 * rule("Mn.b")
-    teeth = [db.Box(spine.left, comb_bottom, spine.left + TOOTH, spine.top),
-             db.Box(spine.right - TOOTH, comb_bottom, spine.right, spine.top)]
-    middle = db.Box(teeth[0].right + rule("Mn.b"), 0, teeth[1].left - rule("Mn.b"), spine.bottom - rule("Mn.b"))
+    # Teeth stay at or below the wide-line width of rule Mn.e, so that Mn.b spaces them
+    free = spine.width() - 2 * rule("Mn.b")
+    tooth = min(WIDE, max(TOOTH, (free - WIDE) // 10 * 5))
+    middle_width = min(WIDE, free - 2 * tooth)
+    gap = (free - 2 * tooth - middle_width) // 10 * 5
+    teeth = [db.Box(spine.left, comb_bottom, spine.left + tooth, spine.top),
+             db.Box(spine.right - tooth, comb_bottom, spine.right, spine.top)]
+    middle_left = teeth[0].right + rule("Mn.b") + gap
+    middle = db.Box(middle_left, 0, middle_left + middle_width, spine.bottom - rule("Mn.b"))
     if middle_width < rule("Mn.a") or spine.bottom - comb_bottom < TOOTH + rule("Mn.b") or pad.bottom - rule("Mn.b") - rule("Mn.a") < plate_bottom:
         raise DrawError(f"height = {params.height} um leaves no room for the storage-node comb above the devices "
                         f"(rules Mn.a, Mn.b and Mn.e)")
