@@ -117,3 +117,49 @@ Tue Dec 22 01:04 UTC 2026, and from ``signoff run signoff/gc_array.toml`` on the
 The first tile, with RT 0.4/4.0 um and no C_X, had a pitch of 1.725 x 4.635 um (8.00 um2 per
 bit). The short RT makes the tile 0.10 um wider, because the SN contact now sits beside RT's gate
 rather than above the write gate, and C_X sets its height.
+
+Other sizes
+-----------
+
+The generator takes other device sizes and tile heights. Six of them were drawn as 2 x 2
+matrices on Tue Dec 22 01:40 UTC 2026 and run through the kit's three KLayout decks with the
+options that signoff uses, outside CI. All six were clean. Only the tile of cells/gain_cell.toml
+is signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - WT W / L um
+     - RT W / L um
+     - Tile height um
+     - Tile width um
+   * - 0.15 / 0.13
+     - 0.5 / 0.5
+     - 3.6
+     - 2.015
+   * - 0.15 / 0.13
+     - 0.3 / 0.13
+     - 3.6
+     - 1.840
+   * - 0.15 / 0.13
+     - 0.15 / 0.3
+     - 3.6
+     - 1.820
+   * - 0.15 / 0.13
+     - 0.3 / 0.3
+     - 3.0
+     - 1.825
+   * - 0.15 / 0.13
+     - 0.3 / 0.3
+     - 4.5
+     - 1.825
+   * - 0.3 / 0.13
+     - 0.4 / 0.3
+     - 3.6
+     - 2.000
+
+The first runs of these sizes found three faults in the generator, all now mended: the bitline
+landing was sized from WT alone and came within 0.165 um of a short RT's Metal1, a wider tile
+gave the middle VDD tooth more than the 0.39 um up to which rule Mn.b alone spaces it, and a
+narrow RT pulled the read bitline too close to fit the SN pad. A tile whose height leaves no room
+for the comb, or whose devices need two contacts across, is refused with the rule named.
