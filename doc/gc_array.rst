@@ -122,7 +122,7 @@ Other sizes
 -----------
 
 The generator takes other device sizes and tile heights. Six of them were drawn as 2 x 2
-matrices on Tue Dec 22 01:40 UTC 2026 and run through the kit's three KLayout decks with the
+matrices on Tue Dec 22 01:21 UTC 2026 and run through the kit's three KLayout decks with the
 options that signoff uses, outside CI. All six were clean. Only the tile of cells/gain_cell.toml
 is signed off.
 
