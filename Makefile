@@ -30,7 +30,8 @@ study: $(VIEWS)
 	signoff extract signoff/gc_array.toml gc_tile gc_array_16x16
 	$(PY) -m arnica_cells.study.capacitor --ratio-file build/study/openrcx_ratio
 	$(PY) -m arnica_cells.study.cell --openrcx-ratio $$(cat build/study/openrcx_ratio)
-	$(PY) -m arnica_cells.study.read_column --openrcx-ratio $$(cat build/study/openrcx_ratio)
+	$(PY) -m arnica_cells.study.read_column --openrcx-ratio $$(cat build/study/openrcx_ratio) \
+		--cell-results build/study/cell/results.csv
 
 clean:
 	rm -rf build

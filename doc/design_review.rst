@@ -159,7 +159,7 @@ Findings of the first layout
        charge RBL past the sense trip point within the 10 ns access row.
      - serious
      - The cell change of row 12: RT 0.3/0.3 um with the wiring capacitor C_X, which brings
-       alpha('0') to 0.035 to 0.086.
+       alpha('0') to 0.050 to 0.113.
      - Done for the cell: ``make study`` (read column, 0.632 ns to 0.3 V at ss on the derated
        netlist). Open: gc_array:spec:access, with the sense path.
 
@@ -168,7 +168,7 @@ Findings of the cell change
 
 Rows 12 to 15 came from the review of the cell change, which was made by reading, hand
 calculation and a few short runs. Rows C1 to C3 were found while drawing the new tile, from its
-extraction.
+extraction, and row C4 by a cross-check of the studies.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,14 @@ extraction.
        from the benches.
      - Open: gc_array:spec:bit_errors (writes of opposite data on the same WBLs while a word is
        held) and gc_array:spec:retention.
+   * - C4
+     - The cell study held a stored '0' at 0.35 V, a level kept from the first sizing study. The
+       '0' that WT writes with its underdriven wordline lies at 20 mV to 61 mV, where RT turns on
+       earlier in the RWL edge, so the study understated alpha('0') by about a third (0.035
+       against 0.055 at tt). The comparison with the read column found it, at 44 % to 49 %.
+     - moderate
+     - The cell study writes both levels through WT, releases WWL and parks WBL before the RWL
+       edge, and takes its AC and charge-step runs at the written levels.
+     - Done: ``make study``, where the read column compares alpha('0') with the cell study and
+       fails beyond 30 % (7.4 % and 6.6 % at tt).
+

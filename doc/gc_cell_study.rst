@@ -38,7 +38,7 @@ sizing, with nothing from Metal1.
 ``python -m arnica_cells.study.capacitor`` finds every facing SN and VDD edge of the drawn tile
 with KLayout's separation check and prices it both ways. It then replaces Magic's lateral part of
 the extracted SN-to-VDD capacitance with the OpenRCX value, and keeps the rest (plates, vias and
-the device band) as extracted. The figures below come from its run of Tue Dec 22 01:04 UTC 2026 on
+the device band) as extracted. The figures below come from its run of Tue Dec 22 01:35 UTC 2026 on
 the tile built at 01:04.
 
 .. list-table::
@@ -72,33 +72,35 @@ extracted netlist by that ratio.
 Results on the extracted tile
 -----------------------------
 
-The figures below come from the run of Tue Dec 22 01:04 UTC 2026, made from the repository root on
-the netlist of ``signoff extract signoff/gc_array.toml gc_tile`` with ::
+The figures below come from the run of Tue Dec 22 01:35 UTC 2026 (``make study``), made from the
+repository root on the netlist of ``signoff extract signoff/gc_array.toml gc_tile`` with ::
 
-    python -m arnica_cells.study.cell --openrcx-ratio 0.4218 --jobs 2
+    python -m arnica_cells.study.cell --openrcx-ratio 0.4218
 
 The corners are tt (mos_tt, 1.2 V, 27 C), ss (mos_ss, 1.08 V, 125 C) and ff (mos_ff, 1.32 V,
--55 C). C_SN is found by an AC analysis at 1 MHz with SN held at VDD for a stored '1' or at
-0.35 V for a stored '0', WWL at VDD, WBL at VDD/2, and RWL and RBL at 0 V. C_SN('0') is measured
-again from the charge of a 10 mV step, and the study stops if the two differ by more than 5 %
-(they agree within 0.03 % here). alpha is read 100 ps after a 50 ps RWL edge from 0 V to VDD with
-SN floating and RBL at 0 V.
+-55 C). Each level is first written through WT, with WWL at VNEG = VDD - 1.40 V from the operating
+point, WWL released at 2 ns and WBL parked at VDD/2 1 ns later. The written '1' lies within 8 mV
+of VDD, and the written '0' at 20 mV to 61 mV, since the release step lifts it. C_SN is found by
+an AC analysis at 1 MHz with SN held at its written level, WWL at VDD, WBL at VDD/2, and RWL and
+RBL at 0 V. C_SN('0') is measured again from the charge of a 10 mV step, and the study stops if the
+two differ by more than 5 % (they agree within 0.05 % here). alpha is read 100 ps after a 50 ps
+RWL edge from 0 V to VDD, with SN floating at its written level and RBL at 0 V.
 
 =======  =========  ===========  ===========  ==========  ==========  ==================
 Corner   Variant    C_SN('1')    C_SN('0')    alpha('1')  alpha('0')  alpha('1') by hand
                     fF           fF
 =======  =========  ===========  ===========  ==========  ==========  ==================
-tt       extracted  6.946        6.903        0.0201      0.0396      0.0189
-ss       extracted  6.969        6.913        0.0199      0.0347      0.0188
-ff       extracted  6.933        6.897        0.0203      0.0456      0.0188
-tt       openrcx    3.478        3.435        0.0400      0.0752      0.0376
-ss       openrcx    3.501        3.446        0.0394      0.0663      0.0375
-ff       openrcx    3.465        3.429        0.0405      0.0865      0.0376
+tt       extracted  6.946        6.898        0.0201      0.0550      0.0188
+ss       extracted  6.970        6.904        0.0198      0.0505      0.0188
+ff       extracted  6.933        6.897        0.0203      0.0611      0.0188
+tt       openrcx    3.479        3.431        0.0400      0.1015      0.0376
+ss       openrcx    3.502        3.437        0.0394      0.0932      0.0375
+ff       openrcx    3.465        3.429        0.0405      0.1127      0.0376
 =======  =========  ===========  ===========  ==========  ==========  ==================
 
 Both targets are met at every corner on both estimates. The worst C_SN is the stored '0' at ff,
 6.897 fF as extracted and 3.429 fF with C_X at its OpenRCX value, against 2.5 fF. The worst
-alpha('1') is at ff, 0.0203 and 0.0405, against 0.05. alpha('0') is 0.035 to 0.086, against
+alpha('1') is at ff, 0.0203 and 0.0405, against 0.05. alpha('0') is 0.050 to 0.113, against
 0.27 to 0.38 for the first cell.
 
 alpha('1') is compared with a hand value at tt. The hand value is the RWL-to-SN capacitance over
@@ -107,7 +109,13 @@ capacitance from the model at the '1' bias (0.085 fF, PSP's cgs plus cgsol). The
 extracted wiring on SN plus RT's whole gate (cgg, both overlaps and the gate-to-bulk overlap,
 0.313 fF) plus WT's junction and overlap on SN (0.183 fF). The model capacitances come from one
 operating-point run. The measured value lies 6.7 % (extracted) and 6.3 % (openrcx) above the hand
-value, and the study fails if they differ by more than 30 %.
+value, and the study fails if they differ by more than 30 %. alpha('0') is compared with the read
+column below.
+
+An earlier version of the study held a stored '0' at a fixed 0.35 V, and its alpha('0') was 0.035
+to 0.086. The comparison with the read column, where the '0' is written, failed by 44 % to 49 %.
+The '0' that WT writes with its underdriven wordline lies near ground, where RT turns on earlier in
+the RWL edge, so the study now writes both levels.
 
 Limits
 ------
@@ -131,25 +139,33 @@ with a 50 ps edge for 20 ns. The read time runs from RWL at 50 % to RBL at 0.3 V
 The clamp is RBL 10 ps before RWL falls. SN - RBL is the largest gate-to-drain voltage of the
 selected RT while a '1' is read.
 
-The figures below come from the run of Tue Dec 22 01:17 UTC 2026 on the netlist of
-``signoff extract signoff/gc_array.toml gc_array_16x16`` (built at 01:04), with ::
+The figures below come from the run of Tue Dec 22 01:36 UTC 2026 (``make study``) on the netlist
+of ``signoff extract signoff/gc_array.toml gc_array_16x16``, with ::
 
-    python -m arnica_cells.study.read_column --openrcx-ratio 0.4218 --jobs 6
+    python -m arnica_cells.study.read_column --openrcx-ratio 0.4218 --cell-results build/study/cell/results.csv
 
 Word 0 and word 15 gave the same figures to the last digit shown, since the extraction carries
 capacitance only.
 
-=========  =======  ==============  ===========  ==================
-Variant    Corner   RBL to 0.3 V    RBL clamp    SN - RBL, read '1'
+=========  =======  ==============  ===========  ==================  ==========
+Variant    Corner   RBL to 0.3 V    RBL clamp    SN - RBL, read '1'  alpha('0')
                     ns              V            V
-=========  =======  ==============  ===========  ==================
-extracted  tt       0.283           0.688        1.262
-extracted  ss       0.493           0.631        1.139
-extracted  ff       0.163           0.714        1.385
-openrcx    tt       0.358           0.718        1.286
-openrcx    ss       0.632           0.655        1.162
-openrcx    ff       0.200           0.749        1.408
-=========  =======  ==============  ===========  ==================
+=========  =======  ==============  ===========  ==================  ==========
+extracted  tt       0.283           0.688        1.262               0.0591
+extracted  ss       0.493           0.631        1.139               0.0531
+extracted  ff       0.163           0.714        1.385               0.0679
+openrcx    tt       0.358           0.718        1.286               0.1082
+openrcx    ss       0.632           0.655        1.162               0.0977
+openrcx    ff       0.200           0.749        1.408               0.1235
+=========  =======  ==============  ===========  ==================  ==========
+
+Two second simulations check these figures, and the check fails if either differs by more than
+30 %. alpha('0') of the column, the lift of the selected '0' 100 ps after the RWL edge, lies 7.4 %
+(extracted) and 6.6 % (openrcx) above the cell study's at tt. The column lets RBL float up from
+ground, where the cell study holds it. A lumped column, built from the extracted tile's devices
+with all of its SN wiring on one capacitor to VDD and each line's extracted wiring on one capacitor
+to ground (15.2 fF on RBL0), gives a read time of 0.496 ns and a clamp of 0.612 V at ss and
+1.394 V of SN - RBL at ff. The extracted array differs from it by -0.5 %, +3.0 % and -0.6 %.
 
 The target of 2 ns at ss is met on both netlists, by 0.493 ns as extracted and 0.632 ns with C_X
 at its OpenRCX value. That leaves 7.4 ns of the 10 ns access for the RWL driver and the sense

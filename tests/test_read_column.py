@@ -1,10 +1,11 @@
 import csv
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from arnica_cells.study import read_column
+from arnica_cells.study import extracted, ngspice, read_column
 from arnica_cells.study.read_column import (Job, StudyError, check, load_array, parse, render, slower, summary,
                                             table, verdicts, write_csv)
 
@@ -20,9 +21,9 @@ def figures(crossing, peak=0.45, window=19.98, start=-0.05):
             "rbl_clamp_v": peak, "rbl_drift_mv": 1.0, "sn_rbl_v": 1.4}
 
 
-def row(variant, corner, stored, word, crossing=1.0, stress=1.4, peak=-0.04):
+def row(variant, corner, stored, word, crossing=1.0, stress=1.4, peak=-0.04, clamp=0.6, alpha0=0.05):
     return {"variant": variant, "corner": corner, "stored": stored, "word": word, "t_rbl_ns": crossing,
-            "sn_rbl_v": stress, "rbl_peak_v": peak, "rbl_clamp_v": 0.6, "rbl_drift_mv": 0.5}
+            "sn_rbl_v": stress, "rbl_peak_v": peak, "rbl_clamp_v": clamp, "rbl_drift_mv": 0.5, "alpha0": alpha0}
 
 
 def complete(changes=None):
@@ -44,7 +45,7 @@ def array():
 # log parsing
 
 def test_log_with_crossing():
-    assert parse(read("hit.txt"), "extracted_ff_stored0_word0") == {
+    assert parse(read("hit.txt"), "extracted_ff_stored0_word0", "0") == {
         "window_ns": 19.9651,
         "rbl_start_v": -0.0603622,
         "rbl_peak_v": 0.479778,
@@ -52,69 +53,40 @@ def test_log_with_crossing():
         "rbl_clamp_v": 0.479852,
         "rbl_drift_mv": 15.4041,
         "sn_rbl_v": 0.825493,
+        "alpha0": 0.528176,
     }
 
 
+def test_read_of_one_needs_no_alpha0():
+    text = read("hit.txt").replace("alpha0 = 0.528176\n", "")
+    assert "alpha0" not in parse(text, "extracted_ff_stored1_word0", "1")
+    with pytest.raises(StudyError, match=r"^extracted_ff_stored0_word0: the log has no alpha0$"):
+        parse(text, "extracted_ff_stored0_word0", "0")
+
+
 def test_log_with_miss_gives_no_time():
-    found = parse(read("miss.txt"), "extracted_ss_stored0_word0")
+    found = parse(read("miss.txt"), "extracted_ss_stored0_word0", "0")
     assert found["t_rbl_ns"] is None
     assert found["rbl_peak_v"] < read_column.TRIP_V
-
-
-def test_missing_log_names_first_figure():
-    with pytest.raises(StudyError, match=r"^openrcx_tt_stored1_word15: the log has no window_ns$"):
-        parse("", "openrcx_tt_stored1_word15")
-
-
-@pytest.mark.parametrize("key", read_column.FIGURES)
-def test_missing_figure(key):
-    text = re.sub(rf"^{key} = .*\n", "", read("hit.txt"), flags=re.M)
-    with pytest.raises(StudyError, match=rf"^ss_job: the log has no {key}$"):
-        parse(text, "ss_job")
-
-
-def test_figure_printed_twice():
-    text = read("hit.txt") + "t_rbl_ns = 1.5\n"
-    with pytest.raises(StudyError, match="prints t_rbl_ns 2 times"):
-        parse(text, "ff_job")
-
-
-def test_miss_printed_twice():
-    text = read("miss.txt") + "t_rbl_ns = miss\n"
-    with pytest.raises(StudyError, match="prints t_rbl_ns 2 times"):
-        parse(text, "ss_job")
-
-
-def test_garbled_number():
-    text = read("hit.txt").replace("sn_rbl_v = 0.825493", "sn_rbl_v = 0.82x5493")
-    with pytest.raises(StudyError, match=r"^ff_job: sn_rbl_v = '0.82x5493' is not a number$"):
-        parse(text, "ff_job")
 
 
 def test_garbled_miss():
     text = read("miss.txt").replace("t_rbl_ns = miss", "t_rbl_ns = mis")
     with pytest.raises(StudyError, match=r"t_rbl_ns = 'mis' is not a number"):
-        parse(text, "ss_job")
+        parse(text, "ss_job", "0")
 
 
 def test_miss_word_counts_only_for_the_crossing():
     text = read("hit.txt").replace("rbl_clamp_v = 0.479852", "rbl_clamp_v = miss")
     with pytest.raises(StudyError, match=r"rbl_clamp_v = 'miss' is not a number"):
-        parse(text, "ff_job")
-
-
-def test_empty_value_after_failed_measure():
-    # ngspice exits 0 and echoes an empty value when a measure finds nothing
-    text = read("hit.txt").replace("t_rbl_ns = 12.6824", "t_rbl_ns = ")
-    with pytest.raises(StudyError, match="t_rbl_ns = '' is not a number"):
-        parse(text, "ff_job")
+        parse(text, "ff_job", "0")
 
 
 def test_truncated_log():
     text = read("hit.txt")
     text = text[:text.index("t_rbl_ns")]
     with pytest.raises(StudyError, match="the log has no t_rbl_ns"):
-        parse(text, "ff_job")
+        parse(text, "ff_job", "0")
 
 
 # crossing against the window
@@ -247,6 +219,232 @@ def test_csv_writes_miss(tmp_path):
     assert written[0]["t_rbl_ns"] == "miss"
 
 
+# alpha('0') against the cell study
+
+CELL_ALPHA0 = {"extracted": 0.0395628, "openrcx": 0.0752322}
+
+
+def test_cell_results():
+    assert read_column.load_cell_results(CASES / "cell_results.csv") == CELL_ALPHA0
+
+
+def test_missing_cell_results(tmp_path):
+    with pytest.raises(StudyError, match=r"results.csv: cannot read the cell study's results \(No such file"):
+        read_column.load_cell_results(tmp_path / "results.csv")
+
+
+def cell_results(tmp_path, text):
+    path = tmp_path / "results.csv"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("tt,openrcx", "ff,openrcx"), r"0 rows of the tt openrcx cell, expected one"),
+    (lambda text: text + "tt,extracted,6.9,6.9,0.02,0.04\n", r"2 rows of the tt extracted cell, expected one"),
+    (lambda text: text.replace("0.0752322", "0.07x52322"), r"alpha0 = '0.07x52322' of the tt openrcx cell is not"),
+    (lambda text: text.replace("0.0395628", ""), r"alpha0 = '' of the tt extracted cell is not a positive number"),
+    (lambda text: text.replace("0.0395628", "0"), r"alpha0 = '0' of the tt extracted cell is not a positive number"),
+    (lambda text: text.replace("0.0395628", "nan"), r"alpha0 = 'nan' of the tt extracted cell is not"),
+    (lambda text: text.replace(",alpha0", ",alpha_0"), r"alpha0 = '' of the tt extracted cell is not"),
+    (lambda text: "\x00\x13garbage;;\n" + text.replace(",", ";"), r"0 rows of the tt extracted cell, expected one"),
+])
+def test_unusable_cell_results(tmp_path, edit, message):
+    path = cell_results(tmp_path, edit(read("cell_results.csv")))
+    with pytest.raises(StudyError, match=rf"^{re.escape(str(path))}: {message}"):
+        read_column.load_cell_results(path)
+
+
+def alpha_rows(extracted=(0.05, 0.05), openrcx=(0.09, 0.09)):
+    return [row(variant, "tt", "0", word, alpha0=value)
+            for variant, values in (("extracted", extracted), ("openrcx", openrcx))
+            for word, value in zip(read_column.WORDS, values)]
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
+def test_alpha0_limit(ratio, agrees):
+    value = CELL_ALPHA0["openrcx"] * ratio
+    rows = alpha_rows(extracted=(0.0395628, 0.0395628), openrcx=(CELL_ALPHA0["openrcx"], value))
+    if agrees:
+        deviations = read_column.compare_alpha0(rows, CELL_ALPHA0)
+        assert deviations["openrcx"] == (pytest.approx(ratio - 1), 15)
+        assert deviations["extracted"] == (0, 0)
+    else:
+        percent = re.escape(f"{ratio - 1:+.1%}")
+        with pytest.raises(StudyError, match=rf"^openrcx_tt word 15: alpha\('0'\) is {value:.4g} in the column "
+                                             rf"but 0.07523 in the cell study \({percent}\)$"):
+            read_column.compare_alpha0(rows, CELL_ALPHA0)
+
+
+@pytest.mark.parametrize("values", [(0.0395628 * 1.1, 0.0395628 * 0.8), (0.0395628 * 0.8, 0.0395628 * 1.1)])
+def test_alpha0_worst_word_in_either_order(values):
+    rows = alpha_rows(extracted=values, openrcx=(0.0752322, 0.0752322))
+    deviation, word = read_column.compare_alpha0(rows, CELL_ALPHA0)["extracted"]
+    assert deviation == pytest.approx(-0.2)
+    assert word == read_column.WORDS[values.index(min(values))]
+
+
+@pytest.mark.parametrize("values", [(0.0395628 * 1.1, 0.0395628 * 1.4), (0.0395628 * 1.4, 0.0395628 * 1.1)])
+def test_alpha0_worst_word_fails_in_either_order(values):
+    rows = alpha_rows(extracted=values, openrcx=(0.0752322, 0.0752322))
+    word = read_column.WORDS[values.index(max(values))]
+    with pytest.raises(StudyError, match=rf"^extracted_tt word {word}: alpha\('0'\) is 0.05539 in the column"):
+        read_column.compare_alpha0(rows, CELL_ALPHA0)
+
+
+def test_alpha0_compared_at_tt_only():
+    rows = alpha_rows(extracted=(0.0395628, 0.0395628), openrcx=(0.0752322, 0.0752322))
+    rows += [row("extracted", "ss", "0", 0, alpha0=0.2), row("extracted", "tt", "1", 0, alpha0=0.2)]
+    assert read_column.compare_alpha0(rows, CELL_ALPHA0)["extracted"] == (0, 0)
+
+
+def test_alpha0_without_a_read():
+    rows = [entry for entry in alpha_rows() if not (entry["variant"] == "openrcx" and entry["word"] == 15)]
+    with pytest.raises(StudyError, match=r"^openrcx: no tt read of '0' of word 15 to compare alpha\('0'\)$"):
+        read_column.compare_alpha0(rows, CELL_ALPHA0)
+
+
+# extracted against the lumped column
+
+def lumped_rows(extracted=None, lumped=None):
+    """The two reads of word 0 that the lumped column is compared at, for both netlists."""
+    rows = []
+    for variant, figures in (("extracted", extracted or {}), ("lumped", lumped or {})):
+        rows.append(row(variant, "ss", "0", 0, crossing=figures.get("t_rbl_ns", 0.5),
+                        clamp=figures.get("rbl_clamp_v", 0.63)))
+        rows.append(row(variant, "ff", "1", 0, stress=figures.get("sn_rbl_v", 1.39)))
+    return rows
+
+
+def test_lumped_agreement():
+    rows = lumped_rows({"t_rbl_ns": 0.55}, {"rbl_clamp_v": 0.6})
+    assert read_column.compare_lumped(rows) == {"t_rbl_ns": pytest.approx(0.1), "rbl_clamp_v": pytest.approx(0.05),
+                                                "sn_rbl_v": 0}
+
+
+@pytest.mark.parametrize("key, reference", [("t_rbl_ns", 0.5), ("rbl_clamp_v", 0.63), ("sn_rbl_v", 1.39)])
+@pytest.mark.parametrize("ratio, agrees", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
+def test_lumped_limit(key, reference, ratio, agrees):
+    rows = lumped_rows({key: reference * ratio})
+    if agrees:
+        assert read_column.compare_lumped(rows)[key] == pytest.approx(ratio - 1)
+    else:
+        corner = read_column.LUMPED_FIGURES[key][0]
+        percent = re.escape(f"{ratio - 1:+.1%}")
+        with pytest.raises(StudyError, match=rf"^{key} at {corner}: {reference * ratio:.4g} extracted but "
+                                             rf"{reference:.4g} lumped \({percent}\)$"):
+            read_column.compare_lumped(rows)
+
+
+@pytest.mark.parametrize("extracted, lumped", [({"t_rbl_ns": None}, {}), ({}, {"t_rbl_ns": None})])
+def test_lumped_miss_cannot_be_compared(extracted, lumped):
+    with pytest.raises(StudyError, match=r"^t_rbl_ns at ss: \S+ extracted and \S+ lumped cannot be compared$"):
+        read_column.compare_lumped(lumped_rows(extracted, lumped))
+
+
+def test_lumped_compares_word_0_only():
+    rows = lumped_rows() + [row("extracted", "ss", "0", 15, crossing=2.0), row("lumped", "tt", "0", 0, crossing=2.0)]
+    assert read_column.compare_lumped(rows) == {"t_rbl_ns": 0, "rbl_clamp_v": 0, "sn_rbl_v": 0}
+
+
+def test_lumped_without_its_read():
+    rows = [entry for entry in lumped_rows() if not (entry["variant"] == "lumped" and entry["stored"] == "1")]
+    with pytest.raises(StudyError, match=r"^lumped: 0 ff reads of '1' of word 0, expected one$"):
+        read_column.compare_lumped(rows)
+
+
+# lumped netlist
+
+TILE = Path(__file__).parent / "cases" / "cell" / "tile.spice"
+
+
+@pytest.fixture
+def lumped():
+    return read_column.lumped_netlist(TILE, CASES / "lines.spice")
+
+
+def test_lumped_ports_follow_the_array(lumped):
+    text, _ = lumped
+    assert read_column.ports_of(text) == read_column.ports_of(read("lines.spice"))
+
+
+def test_lumped_devices(lumped):
+    lines = lumped[0].splitlines()
+    assert sum(line.startswith("X") for line in lines) == 2 * 256
+    assert ("X0_r0c0 RWL0 xr0c0_sn RBL0 VDD sg13_lv_pmos ad=0.06p pd=1.0u as=0.06p ps=1.0u w=0.3u l=0.3u "
+            "pre_layout=0") in lines
+    assert ("X1_r0c0 xr0c0_sn WWL0 WBL0 VDD sg13_lv_pmos ad=0.1005p pd=1.34u as=0.1005p ps=1.34u w=0.15u l=0.13u "
+            "pre_layout=0") in lines
+    assert any(line.startswith("X0_r12c3 RWL12 xr12c3_sn RBL3 VDD ") for line in lines)
+    assert any(line.startswith("X1_r15c9 xr15c9_sn WWL15 WBL9 VDD ") for line in lines)
+
+
+def test_lumped_capacitors(lumped):
+    text, totals = lumped
+    lines = text.splitlines()
+    assert sum(line.startswith("C") for line in lines) == 256 + 64
+    assert "Cxr0c0_sn xr0c0_sn VDD 2.88e-15" in lines
+    assert "Cxr15c15_sn xr15c15_sn VDD 2.88e-15" in lines
+    assert "CRBL0 RBL0 VSS 1.35e-14" in lines
+    assert "CRBL1 RBL1 VSS 1.1e-14" in lines
+    assert "CWBL0 WBL0 VSS 1.05e-14" in lines
+    assert "CRWL3 RWL3 VSS 1.003e-14" in lines
+    assert "CWWL5 WWL5 VSS 1e-14" in lines
+    assert totals["RBL0"] == pytest.approx(13.5)
+    assert totals["xr4c7_sn"] == pytest.approx(2.88)
+
+
+def test_lumped_column_in_the_bench():
+    array = load_array(CASES / "lines.spice", "lumped", 0.5, TILE)
+    assert array.scaled == 0
+    assert array.wiring_ff["RBL0"] == pytest.approx(13.5)
+    deck, netlist = render(Job("lumped", "ss", "0", 0), read_column.DECK.read_text(), array)
+    nets = dict(zip(read_column.ports_of(netlist), instance_nets(deck)))
+    assert nets["xr0c0_sn"] == "sn_read" and nets["RBL0"] == "rbl0"
+    derated, count = extracted.derate(array.text, 0.5, read_column.STORAGE_NODES, "VDD")
+    assert count == 256
+    assert "Cxr0c0_sn xr0c0_sn VDD 1.44e-15" in derated
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("sn", "n7"), "has no net sn"),
+    (lambda text: text.replace("X1 sn WWL WBL VDD", "* X1 sn WWL WBL VDD"), "holds 1 transistors gated by sn and 0"),
+    (lambda text: text.replace("X0 RWL sn RBL VDD", "* X0"), "holds 0 transistors gated by sn and 1"),
+    (lambda text: text.replace("Cw0 ", "X2 RBL RWL VDD VDD sg13_lv_pmos w=1u l=1u\nCw0 "),
+     r"holds X0 X1 X2, expected only the read and write transistors"),
+    (lambda text: text.replace("X1 sn WWL WBL VDD", "X1 sn WWL WBL untied_substrate"),
+     r"X1 has a terminal on an inner net \(sn WWL WBL untied_substrate\)"),
+])
+def test_unusable_tile(tmp_path, edit, message):
+    path = tmp_path / "gc_tile.spice"
+    path.write_text(edit(TILE.read_text()))
+    with pytest.raises(StudyError, match=message):
+        read_column.lumped_netlist(path, CASES / "lines.spice")
+
+
+def test_missing_tile(tmp_path):
+    with pytest.raises(StudyError, match="gc_tile.spice: cannot read the extracted netlist"):
+        read_column.lumped_netlist(tmp_path / "gc_tile.spice", CASES / "lines.spice")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("Cw34 RWL2", "* Cw34 RWL2"), r"lines.spice: no capacitor on RWL2$"),
+    (lambda text: text.replace(" RBL7 ", " "), r"lines.spice: .subckt gc_array_16x16 lacks rbl7$"),
+    (lambda text: text.replace(" VSS ", " GND ", 1), r"lines.spice: .subckt gc_array_16x16 lacks vss$"),
+    (lambda text: text.replace("RBL0 VDD 2e-15", "RBL0 VDD 2x-15"), r"Cw65: value '2x-15' is not a plain number"),
+])
+def test_unusable_array_for_the_lumped_column(tmp_path, edit, message):
+    path = tmp_path / "lines.spice"
+    path.write_text(edit(read("lines.spice")))
+    with pytest.raises(StudyError, match=message):
+        read_column.lumped_netlist(TILE, path)
+
+
+def test_missing_array_for_the_lumped_column(tmp_path):
+    with pytest.raises(StudyError, match="cannot read the extracted netlist"):
+        read_column.lumped_netlist(TILE, tmp_path / "gc_array_16x16.spice")
+
+
 # netlist and deck
 
 def test_openrcx_scales_storage_node_to_vdd_only():
@@ -263,29 +461,15 @@ def test_ratio_outside_range(tmp_path):
         load_array(CASES / "array.spice", "openrcx", 1.5)
 
 
-def test_missing_netlist(tmp_path):
-    with pytest.raises(StudyError, match="cannot read the extracted netlist"):
-        load_array(tmp_path / "gc_array_16x16.spice", "extracted", 0.5)
-
-
-def test_netlist_without_word_15(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("xr15c0_sn", "xr15c0_node", "has no net xr15c0_sn"),
+    (" RWL7 ", " ", "lacks rwl7"),
+    (" VSS ", " VSS VNEG ", "has unexpected ports VNEG"),
+])
+def test_unusable_netlist(tmp_path, old, new, message):
     path = tmp_path / "gc_array_16x16.spice"
-    path.write_text(read("array.spice").replace("xr15c0_sn", "xr15c0_node"))
-    with pytest.raises(StudyError, match="has no net xr15c0_sn"):
-        load_array(path, "extracted", 0.5)
-
-
-def test_netlist_with_a_missing_port(tmp_path):
-    path = tmp_path / "gc_array_16x16.spice"
-    path.write_text(read("array.spice").replace(" RWL7 ", " "))
-    with pytest.raises(StudyError, match=r"lacks rwl7"):
-        load_array(path, "extracted", 0.5)
-
-
-def test_netlist_with_an_extra_port(tmp_path):
-    path = tmp_path / "gc_array_16x16.spice"
-    path.write_text(read("array.spice").replace(" VSS ", " VSS VNEG "))
-    with pytest.raises(StudyError, match=r"has unexpected ports VNEG"):
+    path.write_text(read("array.spice").replace(old, new))
+    with pytest.raises(StudyError, match=message):
         load_array(path, "extracted", 0.5)
 
 
@@ -310,15 +494,10 @@ def test_deck_follows_netlist_port_order(array, word):
     assert nets["VDD"] == "vdd" and nets["VSS"] == "0"
 
 
-def test_deck_set_up_for_corner(array):
+def test_deck_fills_the_instance(array):
     deck, _ = render(Job("extracted", "ff", "1", 0), read_column.DECK.read_text(), array)
-    lines = deck.splitlines()
-    assert lines[0].startswith("*")
-    assert ".param vdd=1.32 stored=1" in lines
-    assert ".lib cornerMOSlv.lib mos_ff" in lines
-    assert ".temp -55" in lines
-    assert "set num_threads=1" in lines
     assert "<ports>" not in deck
+    assert ".csparam stored={stored}" in deck.splitlines()
 
 
 def test_deck_without_instance_is_refused(array):
@@ -328,54 +507,24 @@ def test_deck_without_instance_is_refused(array):
 
 
 def test_job_list():
-    assert len(read_column.JOBS) == 24
-    assert len({job.name for job in read_column.JOBS}) == 24
+    assert len(read_column.JOBS) == 26
+    assert len({job.name for job in read_column.JOBS}) == 26
     assert {(job.stored, job.word) for job in read_column.JOBS} == {("0", 0), ("0", 15), ("1", 0), ("1", 15)}
+    assert [job.name for job in read_column.JOBS if job.variant == "lumped"] == [
+        "lumped_ss_stored0_word0", "lumped_ff_stored1_word0"]
 
 
 # runs
 
-def fake_ngspice(monkeypatch, outcome, log=""):
-    def run(command, stdout, **options):
-        if isinstance(outcome, Exception):
-            raise outcome
-        stdout.write(log)
-        return read_column.subprocess.CompletedProcess(command, outcome)
-    monkeypatch.setattr(read_column.subprocess, "run", run)
-
-
-def run_job(tmp_path, array, job):
-    (tmp_path / ".spiceinit").write_text("")
-    return read_column.run_job(job, tmp_path, read_column.DECK.read_text(), tmp_path / ".spiceinit", array)
-
-
-def test_time_out_is_an_error(monkeypatch, tmp_path, array):
-    fake_ngspice(monkeypatch, read_column.subprocess.TimeoutExpired("ngspice", read_column.TIMEOUT_SECONDS))
-    with pytest.raises(StudyError, match=r"^extracted_ss_stored0_word0: ngspice did not finish"):
-        run_job(tmp_path, array, Job("extracted", "ss", "0", 0))
-
-
-def test_failed_run_is_an_error(monkeypatch, tmp_path, array):
-    fake_ngspice(monkeypatch, 1)
-    with pytest.raises(StudyError, match=r"^openrcx_ff_stored1_word15: ngspice exited with 1"):
-        run_job(tmp_path, array, Job("openrcx", "ff", "1", 15))
-
-
-def test_empty_log_is_an_error(monkeypatch, tmp_path, array):
-    fake_ngspice(monkeypatch, 0)
-    with pytest.raises(StudyError, match=r"^extracted_tt_stored0_word0: the log has no window_ns"):
-        run_job(tmp_path, array, Job("extracted", "tt", "0", 0))
-
-
-def test_missing_ngspice(monkeypatch, tmp_path, array):
-    fake_ngspice(monkeypatch, FileNotFoundError(2, "No such file or directory"))
-    with pytest.raises(StudyError, match="cannot start ngspice"):
-        run_job(tmp_path, array, Job("extracted", "tt", "0", 0))
-
-
 def test_run_gives_a_row(monkeypatch, tmp_path, array):
-    fake_ngspice(monkeypatch, 0, read("miss.txt"))
-    found = run_job(tmp_path, array, Job("extracted", "ss", "0", 0))
+    def run(command, stdout, **options):
+        stdout.write(read("miss.txt"))
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
+    (tmp_path / ".spiceinit").write_text("")
+    found = read_column.run_job(Job("extracted", "ss", "0", 0), tmp_path, read_column.DECK.read_text(),
+                                tmp_path / ".spiceinit", array)
     assert found["t_rbl_ns"] is None
     assert (found["variant"], found["corner"], found["stored"], found["word"]) == ("extracted", "ss", "0", 0)
     assert (tmp_path / "extracted_ss_stored0_word0" / "gc_array_16x16.spice").is_file()
@@ -384,14 +533,22 @@ def test_run_gives_a_row(monkeypatch, tmp_path, array):
 
 # command line
 
-def test_ratio_is_required(capsys):
-    with pytest.raises(SystemExit):
-        read_column.main(["--netlist", str(CASES / "array.spice")])
-    assert "--openrcx-ratio" in capsys.readouterr().err
-
-
 def test_missing_netlist_fails(capsys, tmp_path):
     code = read_column.main(["--openrcx-ratio", "0.5", "--netlist", str(tmp_path / "none.spice"),
-                             "--out", str(tmp_path / "out")])
+                             "--cell-results", str(CASES / "cell_results.csv"), "--out", str(tmp_path / "out")])
     assert code == 1
     assert "cannot read the extracted netlist" in capsys.readouterr().err
+
+
+def test_cell_results_are_required(capsys):
+    with pytest.raises(SystemExit):
+        read_column.main(["--openrcx-ratio", "0.5"])
+    assert "--cell-results" in capsys.readouterr().err
+
+
+def test_missing_cell_results_fail_before_any_run(capsys, tmp_path):
+    code = read_column.main(["--openrcx-ratio", "0.5", "--netlist", str(CASES / "array.spice"),
+                             "--cell-results", str(tmp_path / "results.csv"), "--out", str(tmp_path / "out")])
+    assert code == 1
+    assert "cannot read the cell study's results" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -1,21 +1,16 @@
 """Gain-cell study on the extracted tile: C_SN and RWL coupling over the tt, ss and ff corners."""
 
-import argparse
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from arnica_cells.study import extracted
+from arnica_cells.study import extracted, ngspice
+from arnica_cells.study.ngspice import CORNERS, StudyError
 
 DECK = Path(__file__).with_name("cell.sp")
-SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 NETLIST = Path("build/extracted/gc_tile.spice")
 TIMEOUT_SECONDS = 120
 
@@ -30,30 +25,13 @@ HAND_AGREEMENT = 0.30   # between the measured alpha('1') and the hand value
 HAND_CORNER = "tt"
 
 
-@dataclass(frozen=True)
-class Corner:
-    library: str
-    vdd: float
-    temperature: float
-
-
-CORNERS = {
-    "tt": Corner("mos_tt", 1.2, 27),
-    "ss": Corner("mos_ss", 1.08, 125),
-    "ff": Corner("mos_ff", 1.32, -55),
-}
-
 # extracted as is, or with every SN-to-VDD capacitor scaled to the OpenRCX value
 VARIANTS = ("extracted", "openrcx")
 
 OPERATING_POINT = ("rt_cgg_ff", "rt_cgs_ff", "rt_cgd_ff", "rt_cgsol_ff", "rt_cgdol_ff", "rt_cgbov_ff",
                    "wt_cjs_ff", "wt_cjd_ff", "wt_cgsol_ff", "wt_cgdol_ff")
-FIGURES = ("c_sn1_ff", "c_sn0_ff", "c_sn0_step_ff", "alpha1", "alpha0", *OPERATING_POINT)
+FIGURES = ("sn1_v", "sn0_v", "c_sn1_ff", "c_sn0_ff", "c_sn0_step_ff", "alpha1", "alpha0", *OPERATING_POINT)
 HAND = ("wiring_rwl_ff", "wiring_sn_ff", "rt_gate_rwl_ff", "rt_gate_ff", "wt_sn_ff", "alpha1_hand")
-
-
-class StudyError(RuntimeError):
-    """A netlist, run or log that the study cannot use, or a failed cross-check."""
 
 
 @dataclass(frozen=True)
@@ -182,26 +160,7 @@ def load_tile(path, variant, ratio):
 
 def render(job, template, tile):
     """The deck text for one job: supply, model corner, temperature and the tile's port and device names."""
-    corner = CORNERS[job.corner]
-    found = {"vdd": 0}
-
-    def parameter(match):
-        found["vdd"] += 1
-        return f"vdd={corner.vdd:g}"
-
-    lines = []
-    for line in template.splitlines():
-        if re.match(r"\.param\b", line, re.I):
-            line = re.sub(r"\bvdd\s*=\s*\S+", parameter, line)
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    text, libraries = re.subn(r"^(\.lib\s+cornerMOSlv\.lib\s+)\S+", rf"\g<1>{corner.library}", text, flags=re.M | re.I)
-    text, temperatures = re.subn(r"^\.temp\s+\S+", f".temp {corner.temperature:g}", text, flags=re.M | re.I)
-    problems = [f".param {key} appears {count} times" for key, count in found.items() if count != 1]
-    if libraries != 1:
-        problems.append(f".lib cornerMOSlv.lib appears {libraries} times")
-    if temperatures != 1:
-        problems.append(f".temp appears {temperatures} times")
+    text, problems = ngspice.set_corner(template, CORNERS[job.corner])
     names = {"<ports>": " ".join(tile.ports), "<rt>": tile.read_transistor, "<wt>": tile.write_transistor}
     for marker, value in names.items():
         if marker not in text:
@@ -214,25 +173,7 @@ def render(job, template, tile):
 
 def parse(text, name):
     """The figures as floats from an ngspice log, or a StudyError naming the job."""
-    printed = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
-        if match and match.group(1) in FIGURES:
-            printed.setdefault(match.group(1), []).append(match.group(2).strip())
-    figures = {}
-    for key in FIGURES:
-        values = printed.get(key, [])
-        if not values:
-            raise StudyError(f"{name}: the log has no {key}")
-        if len(values) > 1:
-            raise StudyError(f"{name}: the log prints {key} {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise StudyError(f"{name}: {key} = {values[0]!r} is not a number")
-        figures[key] = value
+    figures = ngspice.parse(text, FIGURES, name)
     if abs(figures["c_sn0_step_ff"] / figures["c_sn0_ff"] - 1) > AGREEMENT:
         raise StudyError(f"{name}: C_SN('0') is {figures['c_sn0_ff']:g} fF by AC but {figures['c_sn0_step_ff']:g} fF "
                          f"from the charge of a step")
@@ -261,23 +202,10 @@ def hand(figures, tile):
 def run_job(job, out, template, spiceinit, tile):
     folder = Path(out) / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
     (folder / "gc_tile.spice").write_text(tile.text)
     (folder / "cell.sp").write_text(render(job, template, tile))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    # plain ngspice -b, since spicelib 1.6.4 can't edit this deck and its default ngbehavior breaks the kit's .lib corners
-    with open(log, "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, env=environment,
-                                    stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{job.name}: ngspice did not finish within {TIMEOUT_SECONDS} s (see {log})") from None
-        except OSError as error:
-            raise StudyError(f"{job.name}: cannot start ngspice ({error.strerror})") from None
-    if result.returncode != 0:
-        raise StudyError(f"{job.name}: ngspice exited with {result.returncode} (see {log})")
-    figures = parse(log.read_text(), job.name)
+    log, _ = ngspice.run(folder, "cell.sp", spiceinit, TIMEOUT_SECONDS, job.name)
+    figures = parse(log, job.name)
     return {"corner": job.corner, "variant": job.variant, **figures, **hand(figures, tile)}
 
 
@@ -286,24 +214,9 @@ def load_tiles(netlist, ratio):
 
 
 def run_study(tiles, out, workers):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    spiceinit = Path(root) / SPICEINIT
-    if not spiceinit.is_file():
-        raise StudyError(f"{spiceinit}: the kit's .spiceinit is missing")
+    spiceinit = ngspice.spiceinit()
     template = DECK.read_text()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job, out, template, spiceinit, tiles[job.variant]) for job in JOBS]
-    rows, failures = [], []
-    for future in futures:
-        try:
-            rows.append(future.result())
-        except StudyError as error:
-            failures.append(str(error))
-    if failures:
-        raise StudyError("\n".join(failures))
-    return rows
+    return ngspice.run_all(JOBS, lambda job: run_job(job, out, template, spiceinit, tiles[job.variant]), workers)
 
 
 def verdicts(rows):
@@ -350,38 +263,24 @@ def write_csv(rows, path):
 
 
 def table(rows):
-    lines = [
-        "| Corner | Variant | C_SN('1') fF | C_SN('0') fF | C_SN('0') step fF | alpha('1') | alpha('1') hand "
-        "| alpha('0') |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for row in rows:
-        lines.append(f"| {row['corner']} | {row['variant']} | {row['c_sn1_ff']:.3f} | {row['c_sn0_ff']:.3f} "
-                     f"| {row['c_sn0_step_ff']:.3f} | {row['alpha1']:.4f} | {row['alpha1_hand']:.4f} "
-                     f"| {row['alpha0']:.3f} |")
-    lines += [
-        "",
-        f"| Variant | Worst C_SN fF | At | Worst alpha('1') | At | C_SN >= {C_SN_MINIMUM_FF:g} fF "
-        f"| alpha('1') <= {ALPHA_MAXIMUM:g} |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for name, variant in verdicts(rows).items():
-        lines.append(f"| {name} | {variant['c_sn_ff']:.3f} | {variant['c_sn_at']} | {variant['alpha1']:.4f} "
-                     f"| {variant['alpha1_at']} | {'yes' if variant['meets_c_sn'] else 'no'} "
-                     f"| {'yes' if variant['meets_alpha'] else 'no'} |")
-    return "\n".join(lines)
+    header = ["Corner", "Variant", "C_SN('1') fF", "C_SN('0') fF", "C_SN('0') step fF", "alpha('1')",
+              "alpha('1') hand", "alpha('0')"]
+    cells = [[row["corner"], row["variant"], f"{row['c_sn1_ff']:.3f}", f"{row['c_sn0_ff']:.3f}",
+              f"{row['c_sn0_step_ff']:.3f}", f"{row['alpha1']:.4f}", f"{row['alpha1_hand']:.4f}",
+              f"{row['alpha0']:.3f}"] for row in rows]
+    verdict_header = ["Variant", "Worst C_SN fF", "At", "Worst alpha('1')", "At",
+                      f"C_SN >= {C_SN_MINIMUM_FF:g} fF", f"alpha('1') <= {ALPHA_MAXIMUM:g}"]
+    verdict_cells = [[name, f"{variant['c_sn_ff']:.3f}", variant["c_sn_at"], f"{variant['alpha1']:.4f}",
+                      variant["alpha1_at"], "yes" if variant["meets_c_sn"] else "no",
+                      "yes" if variant["meets_alpha"] else "no"]
+                     for name, variant in verdicts(rows).items()]
+    return "\n".join(ngspice.markdown(header, cells) + [""] + ngspice.markdown(verdict_header, verdict_cells))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m arnica_cells.study.cell", description=__doc__.splitlines()[0])
-    parser.add_argument("--openrcx-ratio", type=float, required=True,
-                        help="factor on every SN-to-VDD capacitor in the openrcx variant")
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--out", type=Path, default=Path("build/study/cell"))
-    parser.add_argument("--jobs", type=int, default=min(len(JOBS), os.cpu_count() or 1))
+    parser = ngspice.command_line("python -m arnica_cells.study.cell", __doc__.splitlines()[0], NETLIST,
+                                  Path("build/study/cell"), len(JOBS))
     arguments = parser.parse_args(argv)
-    if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
     try:
         tiles = load_tiles(arguments.netlist, arguments.openrcx_ratio)
         arguments.out.mkdir(parents=True, exist_ok=True)
@@ -390,9 +289,7 @@ def main(argv=None):
         print(f"cell: {error}", file=sys.stderr)
         return 1
     write_csv(rows, arguments.out / "results.csv")
-    count = tiles["openrcx"].scaled
-    print(f"openrcx: {count} capacitor{'s' if count != 1 else ''} between {SN} and VDD scaled by "
-          f"{arguments.openrcx_ratio:g}")
+    print(ngspice.derated(tiles["openrcx"].scaled, SN, arguments.openrcx_ratio))
     print()
     print(table(rows))
     print()

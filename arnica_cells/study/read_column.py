@@ -1,23 +1,18 @@
 """Read of column 0 on the extracted gc_array_16x16: RBL time, clamp and RT stress over the corners."""
 
-import argparse
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from arnica_cells.study import extracted
+from arnica_cells.study import cell, extracted, ngspice
+from arnica_cells.study.ngspice import CORNERS, MISS, StudyError
 
 DECK = Path(__file__).with_name("read_column.sp")
-SPICEINIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
 NETLIST = Path("build/extracted/gc_array_16x16.spice")
+TILE_NETLIST = cell.NETLIST
 TIMEOUT_SECONDS = 600
 
 ARRAY = "gc_array_16x16"
@@ -33,29 +28,23 @@ TARGET_CORNER = "ss"
 STRESS_CORNER = "ff"
 RATING_V = 1.5
 
-
-@dataclass(frozen=True)
-class Corner:
-    library: str
-    vdd: float
-    temperature: float
-
-
-CORNERS = {
-    "tt": Corner("mos_tt", 1.2, 27),
-    "ss": Corner("mos_ss", 1.08, 125),
-    "ff": Corner("mos_ff", 1.32, -55),
-}
-
 # extracted as is, or with every SN-to-VDD capacitor scaled to the OpenRCX value
 VARIANTS = ("extracted", "openrcx")
+# flat stand-in built from the tile, run at one point of each compared figure
+LUMPED = "lumped"
 
 FIGURES = ("window_ns", "rbl_start_v", "rbl_peak_v", "t_rbl_ns", "rbl_clamp_v", "rbl_drift_mv", "sn_rbl_v")
-MISS = "miss"
+ZERO_FIGURES = ("alpha0",)    # reads of '0' only
 
-
-class StudyError(RuntimeError):
-    """A netlist, run or log that the read check cannot use."""
+AGREEMENT = 0.30        # with the cell study and with the lumped column
+ALPHA_CORNER = "tt"
+LUMPED_WORD = 0
+# each figure compared with the lumped column, and the corner and stored level of its read
+LUMPED_FIGURES = {
+    "t_rbl_ns": (TARGET_CORNER, "0"),
+    "rbl_clamp_v": (TARGET_CORNER, "0"),
+    "sn_rbl_v": (STRESS_CORNER, "1"),
+}
 
 
 @dataclass(frozen=True)
@@ -70,14 +59,17 @@ class Job:
         return f"{self.variant}_{self.corner}_stored{self.stored}_word{self.word}"
 
 
+LUMPED_JOBS = [Job(LUMPED, corner, stored, LUMPED_WORD)
+               for corner, stored in dict.fromkeys(LUMPED_FIGURES.values())]
 JOBS = [Job(variant, corner, stored, word)
-        for variant in VARIANTS for stored in "01" for word in WORDS for corner in CORNERS]
+        for variant in VARIANTS for stored in "01" for word in WORDS for corner in CORNERS] + LUMPED_JOBS
 
 
 @dataclass(frozen=True)
 class Array:
     text: str
     scaled: int     # capacitors derated
+    wiring_ff: dict = field(default_factory=dict)   # lumped capacitance by net
 
 
 def ports_of(text):
@@ -91,12 +83,17 @@ def storage_node(word):
     return f"xr{word}c0_sn"
 
 
-def load_array(path, variant, ratio):
-    """The array netlist of one variant; for openrcx with its SN-to-VDD capacitors scaled by ratio."""
-    try:
-        text = extracted.read(path)
-    except extracted.ExtractedError as error:
-        raise StudyError(str(error)) from None
+def load_array(path, variant, ratio, tile_path=TILE_NETLIST):
+    """The array netlist of one variant: openrcx with its SN-to-VDD capacitors scaled by ratio, and
+    lumped built from the tile and the array's line wiring."""
+    totals = {}
+    if variant == LUMPED:
+        text, totals = lumped_netlist(tile_path, path)
+    else:
+        try:
+            text = extracted.read(path)
+        except extracted.ExtractedError as error:
+            raise StudyError(str(error)) from None
     scaled = 0
     try:
         if variant == "openrcx":
@@ -108,7 +105,82 @@ def load_array(path, variant, ratio):
             instance(extracted.expose(text, ARRAY, storage_node(word)), word)
     except (StudyError, extracted.ExtractedError) as error:
         raise StudyError(f"{path}: {error}") from None
-    return Array(text, scaled)
+    return Array(text, scaled, totals)
+
+
+def wiring(text, nets):
+    """Every extracted capacitance on each of nets in fF, failing for a net with none."""
+    totals = dict.fromkeys(nets, 0.0)
+    counts = dict.fromkeys(nets, 0)
+    for line in text.splitlines():
+        match = extracted.CAPACITOR.match(line)
+        if not match:
+            continue
+        name, first, second, value, _ = match.groups()
+        if first == second:
+            continue
+        for net in {first, second} & totals.keys():
+            try:
+                totals[net] += float(value) * 1e15
+            except ValueError:
+                raise StudyError(f"{name}: value {value!r} is not a plain number") from None
+            counts[net] += 1
+    bare = [net for net in nets if not counts[net]]
+    if bare:
+        raise StudyError(f"no capacitor on {' '.join(bare)}")
+    return totals
+
+
+def lumped_netlist(tile_path, array_path):
+    """A flat gc_array_16x16 of tiles without their wiring, and each net's extracted wiring as one capacitor.
+
+    Every storage node gets the tile's whole wiring on sn, to VDD. Every word and bit line gets its
+    whole wiring in the array, to ground. Returns the text and the totals in fF by net.
+    """
+    tile = cell.load_tile(tile_path, "extracted", 1.0)
+    _, body = cell.subckt(tile.text)
+    devices = [line.split() for line in body if line[:1].lower() == "x"]
+    if sorted(fields[0].lower() for fields in devices) != sorted((tile.read_transistor, tile.write_transistor)):
+        raise StudyError(f"{tile_path}: .subckt {cell.TILE} holds {' '.join(fields[0] for fields in devices)}, "
+                         f"expected only the read and write transistors")
+
+    try:
+        text = extracted.read(array_path)
+    except extracted.ExtractedError as error:
+        raise StudyError(str(error)) from None
+    try:
+        array_ports = ports_of(text)
+        named = {port.lower(): port for port in array_ports}
+        expected = ["vdd", "vss"] + [f"{kind}{index}" for kind in ("wwl", "rwl", "wbl", "rbl") for index in range(SIZE)]
+        missing = [port for port in expected if port not in named]
+        if missing:
+            raise StudyError(f".subckt {ARRAY} lacks {' '.join(missing)}")
+        array_lines = [named[port] for port in expected[2:]]
+        totals = wiring(text, array_lines)
+    except StudyError as error:
+        raise StudyError(f"{array_path}: {error}") from None
+
+    netlist = [f"* {ARRAY}, lumped from {Path(tile_path).name} and the line wiring of {Path(array_path).name}",
+               f".subckt {ARRAY} {' '.join(array_ports)}"]
+    for row in range(SIZE):
+        for column in range(SIZE):
+            nets = {"sn": f"xr{row}c{column}_sn", "vdd": named["vdd"], "wwl": named[f"wwl{row}"],
+                    "rwl": named[f"rwl{row}"], "wbl": named[f"wbl{column}"], "rbl": named[f"rbl{column}"]}
+            for fields in devices:
+                nodes = [nets.get(node.lower()) for node in fields[1:5]]
+                if None in nodes:
+                    raise StudyError(f"{tile_path}: {fields[0]} has a terminal on an inner net "
+                                     f"({' '.join(fields[1:5])})")
+                netlist.append(" ".join([f"{fields[0]}_r{row}c{column}", *nodes, *fields[5:]]))
+    for row in range(SIZE):
+        for column in range(SIZE):
+            node = f"xr{row}c{column}_sn"
+            totals[node] = tile.wiring_sn_ff
+            netlist.append(f"C{node} {node} {named['vdd']} {tile.wiring_sn_ff * 1e-15:.6g}")
+    for net in array_lines:
+        netlist.append(f"C{net} {net} {named['vss']} {totals[net] * 1e-15:.6g}")
+    netlist.append(f".ends {ARRAY}")
+    return "\n".join(netlist) + "\n", totals
 
 
 def bench_net(port, word):
@@ -147,14 +219,6 @@ def instance(text, word):
 
 def render(job, template, array):
     """The deck and the exposed array netlist for one job."""
-    corner = CORNERS[job.corner]
-    values = {"vdd": f"{corner.vdd:g}", "stored": job.stored}
-    found = dict.fromkeys(values, 0)
-
-    def parameter(match):
-        found[match.group(1)] += 1
-        return f"{match.group(1)}={values[match.group(1)]}"
-
     try:
         text = extracted.expose(array.text, ARRAY, storage_node(job.word))
     except extracted.ExtractedError as error:
@@ -162,21 +226,9 @@ def render(job, template, array):
     nets = instance(text, job.word)
     wrapped = "\n+ ".join(" ".join(nets[start:start + SIZE]) for start in range(0, len(nets), SIZE))
 
-    lines = []
-    for line in template.splitlines():
-        if re.match(r"\.param\b", line, re.I):
-            line = re.sub(r"\b(vdd|stored)\s*=\s*\S+", parameter, line)
-        lines.append(line)
-    deck = "\n".join(lines) + "\n"
-    deck, libraries = re.subn(r"^(\.lib\s+cornerMOSlv\.lib\s+)\S+", rf"\g<1>{corner.library}", deck, flags=re.M | re.I)
-    deck, temperatures = re.subn(r"^\.temp\s+\S+", f".temp {corner.temperature:g}", deck, flags=re.M | re.I)
+    deck, problems = ngspice.set_corner(template, CORNERS[job.corner], stored=job.stored)
     deck, instances = re.subn(r"^(xarray\s+)<ports>(\s+\S+)$", lambda match: match.group(1) + wrapped + match.group(2),
                               deck, flags=re.M | re.I)
-    problems = [f".param {key} appears {count} times" for key, count in found.items() if count != 1]
-    if libraries != 1:
-        problems.append(f".lib cornerMOSlv.lib appears {libraries} times")
-    if temperatures != 1:
-        problems.append(f".temp appears {temperatures} times")
     if instances != 1:
         problems.append(f"xarray <ports> appears {instances} times")
     if problems:
@@ -184,30 +236,10 @@ def render(job, template, array):
     return deck, text
 
 
-def parse(text, name):
+def parse(text, name, stored):
     """The figures from an ngspice log, t_rbl_ns None for a miss, or a StudyError naming the job."""
-    printed = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=(.*)$", line)
-        if match and match.group(1) in FIGURES:
-            printed.setdefault(match.group(1), []).append(match.group(2).strip())
-    figures = {}
-    for key in FIGURES:
-        values = printed.get(key, [])
-        if not values:
-            raise StudyError(f"{name}: the log has no {key}")
-        if len(values) > 1:
-            raise StudyError(f"{name}: the log prints {key} {len(values)} times")
-        if key == "t_rbl_ns" and values[0] == MISS:
-            figures[key] = None
-            continue
-        try:
-            value = float(values[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise StudyError(f"{name}: {key} = {values[0]!r} is not a number")
-        figures[key] = value
+    keys = FIGURES + (ZERO_FIGURES if stored == "0" else ())
+    figures = ngspice.parse(text, keys, name, missable=("t_rbl_ns",))
     check(figures, name)
     return figures
 
@@ -232,53 +264,23 @@ def check(figures, name):
 def run_job(job, out, template, spiceinit, array):
     folder = Path(out) / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
     deck, netlist = render(job, template, array)
     (folder / f"{ARRAY}.spice").write_text(netlist)
     (folder / "read_column.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    start = time.monotonic()
-    # plain ngspice -b, since spicelib 1.6.4 can't edit this deck and its default ngbehavior breaks the kit's .lib corners
-    with open(log, "w") as stream:
-        try:
-            result = subprocess.run(["ngspice", "-b", "read_column.sp"], cwd=folder, env=environment,
-                                    stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{job.name}: ngspice did not finish within {TIMEOUT_SECONDS} s (see {log})") from None
-        except OSError as error:
-            raise StudyError(f"{job.name}: cannot start ngspice ({error.strerror})") from None
-    seconds = time.monotonic() - start
-    if result.returncode != 0:
-        raise StudyError(f"{job.name}: ngspice exited with {result.returncode} (see {log})")
-    figures = parse(log.read_text(), job.name)
+    log, seconds = ngspice.run(folder, "read_column.sp", spiceinit, TIMEOUT_SECONDS, job.name)
+    figures = parse(log, job.name, job.stored)
     return {"variant": job.variant, "corner": job.corner, "stored": job.stored, "word": job.word, **figures,
             "run_s": round(seconds, 1)}
 
 
-def load_arrays(netlist, ratio):
-    return {variant: load_array(netlist, variant, ratio) for variant in VARIANTS}
+def load_arrays(netlist, tile_netlist, ratio):
+    return {variant: load_array(netlist, variant, ratio, tile_netlist) for variant in (*VARIANTS, LUMPED)}
 
 
 def run_study(arrays, out, workers):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StudyError("PDK_ROOT is not set")
-    spiceinit = Path(root) / SPICEINIT
-    if not spiceinit.is_file():
-        raise StudyError(f"{spiceinit}: the kit's .spiceinit is missing")
+    spiceinit = ngspice.spiceinit()
     template = DECK.read_text()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job, out, template, spiceinit, arrays[job.variant]) for job in JOBS]
-    rows, failures = [], []
-    for future in futures:
-        try:
-            rows.append(future.result())
-        except StudyError as error:
-            failures.append(str(error))
-    if failures:
-        raise StudyError("\n".join(failures))
-    return rows
+    return ngspice.run_all(JOBS, lambda job: run_job(job, out, template, spiceinit, arrays[job.variant]), workers)
 
 
 def slower(first, second):
@@ -316,11 +318,89 @@ def verdicts(rows):
     return variants
 
 
+def load_cell_results(path):
+    """alpha('0') of each variant at ALPHA_CORNER from the cell study's results.csv."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read the cell study's results ({error.strerror}); "
+                         "run python -m arnica_cells.study.cell first") from None
+    found = {}
+    for variant in VARIANTS:
+        own = [row for row in rows if row.get("corner") == ALPHA_CORNER and row.get("variant") == variant]
+        if len(own) != 1:
+            raise StudyError(f"{path}: {len(own)} rows of the {ALPHA_CORNER} {variant} cell, expected one")
+        text = own[0].get("alpha0") or ""
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value <= 0:
+            raise StudyError(f"{path}: alpha0 = {text!r} of the {ALPHA_CORNER} {variant} cell "
+                             f"is not a positive number")
+        found[variant] = value
+    return found
+
+
+def agree(compared, problems=()):
+    """Fail with the problems and with every (deviation, text) pair in compared past AGREEMENT."""
+    problems = list(problems) + [f"{text} ({deviation:+.1%})" for deviation, text in compared
+                                 if abs(deviation) > AGREEMENT]
+    if problems:
+        raise StudyError("\n".join(problems))
+
+
+def compare_alpha0(rows, cell_alpha0):
+    """Worst relative deviation of the column's alpha('0') at ALPHA_CORNER from the cell study's, per variant.
+
+    Gives the deviation and its word for each variant, failing past AGREEMENT.
+    """
+    deviations, compared = {}, []
+    for variant in VARIANTS:
+        reads = {row["word"]: row["alpha0"] for row in rows
+                 if (row["variant"], row["corner"], row["stored"]) == (variant, ALPHA_CORNER, "0")}
+        absent = [word for word in WORDS if word not in reads]
+        if absent:
+            raise StudyError(f"{variant}: no {ALPHA_CORNER} read of '0' of word {absent[0]} to compare alpha('0')")
+        deviation, word = max(((reads[word] / cell_alpha0[variant] - 1, word) for word in WORDS),
+                              key=lambda pair: abs(pair[0]))
+        deviations[variant] = (deviation, word)
+        compared.append((deviation, f"{variant}_{ALPHA_CORNER} word {word}: alpha('0') is {reads[word]:.4g} in the "
+                                    f"column but {cell_alpha0[variant]:.4g} in the cell study"))
+    agree(compared)
+    return deviations
+
+
+def compare_lumped(rows):
+    """Relative deviation of each figure in LUMPED_FIGURES, extracted against lumped, failing past AGREEMENT."""
+    def figure(variant, key):
+        corner, stored = LUMPED_FIGURES[key]
+        point = (variant, corner, stored, LUMPED_WORD)
+        found = [row[key] for row in rows if (row["variant"], row["corner"], row["stored"], row["word"]) == point]
+        if len(found) != 1:
+            raise StudyError(f"{variant}: {len(found)} {corner} reads of '{stored}' of word {LUMPED_WORD}, "
+                             f"expected one")
+        return found[0]
+
+    deviations, compared, problems = {}, [], []
+    for key, (corner, stored) in LUMPED_FIGURES.items():
+        value, reference = figure("extracted", key), figure(LUMPED, key)
+        if value is None or reference is None or reference == 0:
+            problems.append(f"{key} at {corner}: {time_text(value)} extracted and {time_text(reference)} lumped "
+                            f"cannot be compared")
+            continue
+        deviations[key] = value / reference - 1
+        compared.append((deviations[key], f"{key} at {corner}: {value:.4g} extracted but {reference:.4g} lumped"))
+    agree(compared, problems)
+    return deviations
+
+
 def unsettled(rows):
     return [row for row in rows if row["stored"] == "0" and abs(row["rbl_drift_mv"]) > SETTLED_MV]
 
 
-COLUMNS = ["variant", "corner", "stored", "word", *FIGURES, "run_s"]
+COLUMNS = ["variant", "corner", "stored", "word", *FIGURES, *ZERO_FIGURES, "run_s"]
 
 
 def write_csv(rows, path):
@@ -336,29 +416,23 @@ def time_text(value):
 
 
 def table(rows):
-    lines = [
-        f"| Variant | Corner | Stored | Word | RBL to {TRIP_V:g} V ns | RBL clamp V | Clamp drift mV, last ns "
-        f"| SN - RBL V | RBL peak V |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
+    header = ["Variant", "Corner", "Stored", "Word", f"RBL to {TRIP_V:g} V ns", "RBL clamp V",
+              "Clamp drift mV, last ns", "alpha('0')", "SN - RBL V", "RBL peak V"]
+    cells = []
     for row in rows:
         if row["stored"] == "0":
-            cells = [time_text(row["t_rbl_ns"]), f"{row['rbl_clamp_v']:.3f}", f"{row['rbl_drift_mv']:.1f}", "-", "-"]
+            figures = [time_text(row["t_rbl_ns"]), f"{row['rbl_clamp_v']:.3f}", f"{row['rbl_drift_mv']:.1f}",
+                       f"{row['alpha0']:.4f}", "-", "-"]
         else:
-            cells = ["-", "-", "-", f"{row['sn_rbl_v']:.3f}", f"{row['rbl_peak_v']:.3f}"]
-        lines.append(f"| {row['variant']} | {row['corner']} | '{row['stored']}' | {row['word']} | "
-                     + " | ".join(cells) + " |")
-    lines += [
-        "",
-        f"| Variant | Slowest read of '0' at {TARGET_CORNER}, ns | Meets {TARGET_NS:g} ns "
-        f"| Largest SN - RBL at {STRESS_CORNER}, V | Within {RATING_V:g} V | Highest RBL of a read '1', V |",
-        "|---|---|---|---|---|---|",
-    ]
-    for name, variant in verdicts(rows).items():
-        lines.append(f"| {name} | {time_text(variant['t_rbl_ns'])} | {'yes' if variant['meets'] else 'no'} "
-                     f"| {variant['sn_rbl_v']:.3f} | {'yes' if variant['within_rating'] else 'no'} "
-                     f"| {variant['rbl_one_v']:.3f} |")
-    return "\n".join(lines)
+            figures = ["-", "-", "-", "-", f"{row['sn_rbl_v']:.3f}", f"{row['rbl_peak_v']:.3f}"]
+        cells.append([row["variant"], row["corner"], f"'{row['stored']}'", row["word"], *figures])
+    verdict_header = ["Variant", f"Slowest read of '0' at {TARGET_CORNER}, ns", f"Meets {TARGET_NS:g} ns",
+                      f"Largest SN - RBL at {STRESS_CORNER}, V", f"Within {RATING_V:g} V",
+                      "Highest RBL of a read '1', V"]
+    verdict_cells = [[name, time_text(variant["t_rbl_ns"]), "yes" if variant["meets"] else "no",
+                      f"{variant['sn_rbl_v']:.3f}", "yes" if variant["within_rating"] else "no",
+                      f"{variant['rbl_one_v']:.3f}"] for name, variant in verdicts(rows).items()]
+    return "\n".join(ngspice.markdown(header, cells) + [""] + ngspice.markdown(verdict_header, verdict_cells))
 
 
 def words_text(words):
@@ -386,18 +460,16 @@ def summary(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m arnica_cells.study.read_column",
-                                     description=__doc__.splitlines()[0])
-    parser.add_argument("--openrcx-ratio", type=float, required=True,
-                        help="factor on every SN-to-VDD capacitor in the openrcx variant")
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--out", type=Path, default=Path("build/study/read_column"))
-    parser.add_argument("--jobs", type=int, default=min(len(JOBS), os.cpu_count() or 1))
+    parser = ngspice.command_line("python -m arnica_cells.study.read_column", __doc__.splitlines()[0], NETLIST,
+                                  Path("build/study/read_column"), len(JOBS))
+    parser.add_argument("--tile-netlist", type=Path, default=TILE_NETLIST,
+                        help="extracted gc_tile that the lumped column is built from")
+    parser.add_argument("--cell-results", type=Path, required=True,
+                        help="results.csv of the cell study, for its alpha('0')")
     arguments = parser.parse_args(argv)
-    if arguments.jobs < 1:
-        parser.error("--jobs must be at least 1")
     try:
-        arrays = load_arrays(arguments.netlist, arguments.openrcx_ratio)
+        cell_alpha0 = load_cell_results(arguments.cell_results)
+        arrays = load_arrays(arguments.netlist, arguments.tile_netlist, arguments.openrcx_ratio)
         arguments.out.mkdir(parents=True, exist_ok=True)
         rows = run_study(arrays, arguments.out, arguments.jobs)
         report = [table(rows), summary(rows)]
@@ -405,12 +477,33 @@ def main(argv=None):
         print(f"read_column: {error}", file=sys.stderr)
         return 1
     write_csv(rows, arguments.out / "results.csv")
-    count = arrays["openrcx"].scaled
-    print(f"openrcx: {count} capacitor{'s' if count != 1 else ''} between a storage node and VDD scaled by "
-          f"{arguments.openrcx_ratio:g}")
+    print(ngspice.derated(arrays["openrcx"].scaled, "a storage node", arguments.openrcx_ratio))
+    wiring_ff = arrays[LUMPED].wiring_ff
+    print(f"lumped: {wiring_ff[storage_node(0)]:.3f} fF from each storage node to VDD, "
+          f"{wiring_ff['RBL0']:.3f} fF from RBL0 to ground")
     print()
     print("\n\n".join(report))
-    return 0
+    print()
+
+    failed = False
+    try:
+        deviations = compare_alpha0(rows, cell_alpha0)
+        print(f"alpha('0') against the cell study at {ALPHA_CORNER}: "
+              + ", ".join(f"{variant} {deviation:+.1%} at word {word}"
+                          for variant, (deviation, word) in deviations.items())
+              + f" (limit {AGREEMENT:.0%})")
+    except StudyError as error:
+        print(f"read_column: {error}", file=sys.stderr)
+        failed = True
+    try:
+        deviations = compare_lumped(rows)
+        print(f"extracted against the lumped column at word {LUMPED_WORD}: "
+              + ", ".join(f"{key} {deviation:+.1%}" for key, deviation in deviations.items())
+              + f" (limit {AGREEMENT:.0%})")
+    except StudyError as error:
+        print(f"read_column: {error}", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -2,6 +2,9 @@
 .param vdd=1.2 stored=0
 .param vneg={vdd-1.40} edge=50p
 .param t_data=3.05n t_write=3.5n t_release=5.5n t_park=6.55n t_sense=7.5n t_read=8n pulse=20n
+.csparam stored={stored}
+.csparam lift_from={t_read-10p}
+.csparam lift_to={t_read+edge+100p}
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 .include gc_array_16x16.spice
@@ -80,6 +83,14 @@ else
   meas tran rbl_cross when v(rbl0)=0.3 rise=1 from=$&rwl_up to=$&rwl_end
   let t_rbl_ns = (rbl_cross - rwl_up) * 1e9
   echo "t_rbl_ns = $&t_rbl_ns"
+end
+
+* lift of the selected SN by the RWL edge on a read of '0', taken as in the cell study
+if stored = 0
+  meas tran sn_from find v(sn_read) at=$&lift_from
+  meas tran sn_to find v(sn_read) at=$&lift_to
+  let alpha0 = (sn_to - sn_from) / supply
+  echo "alpha0 = $&alpha0"
 end
 
 * gate to drain of the selected RT

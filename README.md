@@ -44,7 +44,7 @@ signoff/pending, one row each with its reason, and CI prints that list after eve
 `make study` extracts gc_tile and gc_array_16x16 with `signoff extract` and runs the cell study
 and the read-column check on the extracted netlists, once as extracted and once with the
 storage-node capacitor priced by the kit's OpenRCX tables (doc/gc_cell_study.rst). It takes about
-a minute on 8 cores, and CI runs it after the build.
+a minute and a half on 8 cores, and CI runs it after the build.
 
 ## Layout
 
