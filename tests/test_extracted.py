@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from arnica_cells.study.extracted import ExtractedError, derate, expose, read
+from arnica_cells.study.extracted import ExtractedError, capacitance, derate, expose, read
 
 TILE = (Path(__file__).parent / "cases" / "capacitor" / "tile.spice").read_text()
 
@@ -48,3 +48,21 @@ def test_derate_of_a_garbled_value_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ExtractedError, match="cannot read"):
         read(tmp_path / "absent.spice")
+
+
+def test_capacitance_adds_both_orders_and_keeps_to_the_other_net():
+    assert capacitance(TILE, "sn") == pytest.approx(6.13)
+    assert capacitance(TILE, "sn", "VDD") == pytest.approx(6.0)
+    assert capacitance(TILE, "sn", "RBL") == pytest.approx(0.13)
+
+
+@pytest.mark.parametrize("net, other, message", [("WWL", None, "no capacitor on WWL$"),
+                                                 ("sn", "WBL", "no capacitor between sn and WBL$")])
+def test_capacitance_of_a_net_without_capacitors_fails(net, other, message):
+    with pytest.raises(ExtractedError, match=message):
+        capacitance(TILE, net, other)
+
+
+def test_capacitance_with_a_garbled_value_fails():
+    with pytest.raises(ExtractedError, match=r"^Cw3: value '1.3e-1x6' is not a plain number$"):
+        capacitance(TILE.replace("1.3e-16", "1.3e-1x6"), "sn")

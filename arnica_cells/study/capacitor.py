@@ -3,7 +3,6 @@ the kit's OpenRCX tables. Prints the ratio that derates each SN-to-VDD capacitor
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import klayout.db as db
 
 from ..gaincell import params as gain_params
 from ..gaincell.tile import gc_tile
-from .extracted import ExtractedError, read
+from .extracted import ExtractedError, capacitance, read
 from .openrcx import RcxError, lateral
 
 # Each layer's fingers sit between VDD neighbours, over and under the layers named
@@ -28,18 +27,10 @@ class CapacitorError(RuntimeError):
 
 def sn_to_vdd(text, sn="sn", plate="VDD"):
     """Sum of the extracted capacitors between SN and the plate, in fF."""
-    total, count = 0.0, 0
-    for line in text.splitlines():
-        match = re.match(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", line, re.I)
-        if match and {match.group(1), match.group(2)} == {sn, plate}:
-            try:
-                total += float(match.group(3)) * 1e15
-            except ValueError:
-                raise CapacitorError(f"capacitor value {match.group(3)!r} is not a plain number") from None
-            count += 1
-    if not count:
-        raise CapacitorError(f"the extracted tile has no capacitor between {sn} and {plate}")
-    return total
+    try:
+        return capacitance(text, sn, plate)
+    except ExtractedError as error:
+        raise CapacitorError(f"extracted tile: {error}") from None
 
 
 def estimate(netlist, cell_params):

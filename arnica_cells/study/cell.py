@@ -112,26 +112,8 @@ def transistors(body, ports):
 
 def wiring(body, rwl):
     """Extracted capacitance in fF between sn and RWL, and on sn in all."""
-    to_rwl = total = 0.0
-    count = 0
-    for line in body:
-        match = extracted.CAPACITOR.match(line)
-        if not match:
-            continue
-        name, first, second, value, _ = match.groups()
-        if SN not in (first, second) or first == second:
-            continue
-        try:
-            farads = float(value)
-        except ValueError:
-            raise StudyError(f"{name}: value {value!r} is not a plain number") from None
-        total += farads * 1e15
-        count += 1
-        if rwl in (first, second):
-            to_rwl += farads * 1e15
-    if not count:
-        raise StudyError(f".subckt {TILE} has no capacitor on {SN}")
-    return to_rwl, total
+    text = "\n".join(body)
+    return extracted.capacitance(text, SN, rwl), extracted.capacitance(text, SN)
 
 
 def load_tile(path, variant, ratio):

@@ -39,6 +39,33 @@ def expose(text, name, net):
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
 
 
+def _farads(name, value):
+    try:
+        return float(value)
+    except ValueError:
+        raise ExtractedError(f"{name}: value {value!r} is not a plain number") from None
+
+
+def capacitance(text, net, other=None):
+    """All capacitance on net in fF, or only that between net and other.
+
+    A value that is not a plain number fails, and so does a net with no such capacitor.
+    """
+    total, count = 0.0, 0
+    for line in text.splitlines():
+        match = CAPACITOR.match(line)
+        if not match:
+            continue
+        name, first, second, value, _ = match.groups()
+        if first == second or net not in (first, second) or (other is not None and other not in (first, second)):
+            continue
+        total += _farads(name, value) * 1e15
+        count += 1
+    if not count:
+        raise ExtractedError(f"no capacitor on {net}" if other is None else f"no capacitor between {net} and {other}")
+    return total
+
+
 def derate(text, ratio, nodes, plate):
     """Scale every capacitor between a net that fully matches the regex nodes and the net plate.
 
@@ -55,11 +82,7 @@ def derate(text, ratio, nodes, plate):
             name, first, second, value, rest = match.groups()
             pair = {first, second}
             if plate in pair and any(pattern.fullmatch(node) for node in pair - {plate}):
-                try:
-                    farads = float(value)
-                except ValueError:
-                    raise ExtractedError(f"{name}: value {value!r} is not a plain number") from None
-                line = f"{name} {first} {second} {farads * ratio:.6g}{rest}"
+                line = f"{name} {first} {second} {_farads(name, value) * ratio:.6g}{rest}"
                 count += 1
         lines.append(line)
     if not count:

@@ -110,25 +110,7 @@ def load_array(path, variant, ratio, tile_path=TILE_NETLIST):
 
 def wiring(text, nets):
     """Every extracted capacitance on each of nets in fF, failing for a net with none."""
-    totals = dict.fromkeys(nets, 0.0)
-    counts = dict.fromkeys(nets, 0)
-    for line in text.splitlines():
-        match = extracted.CAPACITOR.match(line)
-        if not match:
-            continue
-        name, first, second, value, _ = match.groups()
-        if first == second:
-            continue
-        for net in {first, second} & totals.keys():
-            try:
-                totals[net] += float(value) * 1e15
-            except ValueError:
-                raise StudyError(f"{name}: value {value!r} is not a plain number") from None
-            counts[net] += 1
-    bare = [net for net in nets if not counts[net]]
-    if bare:
-        raise StudyError(f"no capacitor on {' '.join(bare)}")
-    return totals
+    return {net: extracted.capacitance(text, net) for net in nets}
 
 
 def lumped_netlist(tile_path, array_path):
@@ -157,7 +139,7 @@ def lumped_netlist(tile_path, array_path):
             raise StudyError(f".subckt {ARRAY} lacks {' '.join(missing)}")
         array_lines = [named[port] for port in expected[2:]]
         totals = wiring(text, array_lines)
-    except StudyError as error:
+    except (StudyError, extracted.ExtractedError) as error:
         raise StudyError(f"{array_path}: {error}") from None
 
     netlist = [f"* {ARRAY}, lumped from {Path(tile_path).name} and the line wiring of {Path(array_path).name}",
