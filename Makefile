@@ -32,6 +32,7 @@ study: $(VIEWS)
 	$(PY) -m arnica_cells.study.cell --openrcx-ratio $$(cat build/study/openrcx_ratio)
 	$(PY) -m arnica_cells.study.read_column --openrcx-ratio $$(cat build/study/openrcx_ratio) \
 		--cell-results build/study/cell/results.csv
+	$(PY) -m arnica_cells.study.hold --openrcx-ratio $$(cat build/study/openrcx_ratio)
 
 clean:
 	rm -rf build

@@ -1,0 +1,14 @@
+* an operating point written instead of a transient
+.subckt sg13_lv_nmos d g s b w=1u l=1u
+rds d s 1g
+rgb g b 1g
+.ends
+
+va a 0 1.2
+xn a 0 0 0 sg13_lv_nmos w=0.3u l=0.3u
+
+.control
+op
+write hold.raw
+.endc
+.end

@@ -1,0 +1,5 @@
+* an instance of a subcircuit that is not defined
+va a 0 1.2
+xn a 0 0 0 sg13_lv_nmos w=0.3u l=0.3u
+xu a 0 nokit_cell
+.end
