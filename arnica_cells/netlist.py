@@ -36,6 +36,7 @@ def leaf(name, values, cells=CELLS):
 
 def gc_tile(cell_params):
     values = {key: _um(getattr(cell_params, key)) for key in ("wt_w", "wt_l", "rt_w", "rt_l")}
+    values["wt_fingers"] = str(cell_params.wt_fingers)
     return leaf("gc_tile", values)
 
 

@@ -73,11 +73,16 @@ RULES = {
     "Mn.b": 210,    # Metal2..5 space
     "Mn.d": 144000,  # Metal2..5 area, nm2
     "Mn.e": 240,    # Metal2..5 space beside a line wider than 0.39 um over a run of more than 1 um
+    "Mn.f": 600,    # Metal2..5 space beside a line wider than 10 um over a run of more than 10 um
     # 5.19 Via1 and 5.20 Via(n=2-4); Vn.a and Vn.c equal V1.a and Mn.c
     "V1.a": 190,    # Via1 width, exact
     "V1.c": 10,     # Metal1 enclosure of Via1
     "Mn.c": 5,      # Metal(n) enclosure of Via(n-1), and Vn.c
     "Vn.c1": 50,    # Metal(n) end-cap enclosure of Via(n)
+    # Slits
+    "Slt.c": 30000,  # Metal1..5 width without a slit, at most
+    # 7.2 Latch-up
+    "LU.a": 20000,  # P+Activ in NWell to the nearest NWell tie, at most
 }
 
 

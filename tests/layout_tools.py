@@ -26,7 +26,7 @@ def gate_sizes(cell):
 
 
 def netlist_sizes(text, subcircuit):
-    """(W, L) in um of every sg13_lv MOS in one subcircuit of a SPICE text."""
+    """(W, L) in um of every gate finger of the sg13_lv MOS in one subcircuit of a SPICE text."""
     body = re.search(rf"^\.subckt\s+{subcircuit}\b.*?^\.ends", text, re.S | re.M | re.I)
     assert body, f"no subcircuit {subcircuit}"
     sizes = []
@@ -34,5 +34,21 @@ def netlist_sizes(text, subcircuit):
         if re.match(r"x\S*\s.*\bsg13_lv_[pn]mos\b", line, re.I):
             w = float(re.search(r"\bw=([\d.]+)u", line)[1])
             l = float(re.search(r"\bl=([\d.]+)u", line)[1])
-            sizes.append((w, l))
+            fingers = re.search(r"\bng=(\d+)", line)
+            fingers = int(fingers[1]) if fingers else 1
+            sizes += [(round(w / fingers, 3), l)] * fingers
     return sorted(sizes)
+
+
+def flat_shapes(cell):
+    """Every layer of a cell flattened and merged, one line a polygon or text, sorted."""
+    layout = cell.layout()
+    lines = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        name = f"{info.layer}/{info.datatype}"
+        for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each():
+            contours = [polygon.each_point_hull()] + [polygon.each_point_hole(n) for n in range(polygon.holes())]
+            lines.append(f"{name} " + " / ".join(";".join(f"{point.x},{point.y}" for point in contour) for contour in contours))
+        lines += [f"{name} text {text.string} {text.x} {text.y}" for text in db.Texts(cell.begin_shapes_rec(index)).each()]
+    return sorted(lines)

@@ -7,7 +7,7 @@ from pathlib import Path
 DEFAULT = Path(__file__).resolve().parents[2] / "cells" / "gain_cell.toml"
 
 SCHEMA = {
-    "write_transistor": {"w": float, "l": float},
+    "write_transistor": {"w": float, "l": float, "fingers": int},
     "read_transistor": {"w": float, "l": float},
     "tile": {"height": float},
     "array": {"rows": int, "columns": int},
@@ -27,6 +27,7 @@ class GainCell:
     height: float
     rows: int
     columns: int
+    wt_fingers: int = 1     # WT's gate fingers, over which wt_w is the total
 
 
 def load(path=DEFAULT):
@@ -63,4 +64,5 @@ def load(path=DEFAULT):
 
     return GainCell(values["write_transistor.w"], values["write_transistor.l"],
                     values["read_transistor.w"], values["read_transistor.l"],
-                    values["tile.height"], values["array.rows"], values["array.columns"])
+                    values["tile.height"], values["array.rows"], values["array.columns"],
+                    values["write_transistor.fingers"])

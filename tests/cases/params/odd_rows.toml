@@ -1,6 +1,7 @@
 [write_transistor]
 w = 0.15
 l = 0.13
+fingers = 1
 
 [read_transistor]
 w = 0.3

@@ -1,0 +1,14 @@
+[write_transistor]
+w = 0.15
+l = 0.13
+
+[read_transistor]
+w = 0.3
+l = 0.3
+
+[tile]
+height = 3.6
+
+[array]
+rows = 16
+columns = 16

@@ -1,0 +1,15 @@
+[write_transistor]
+w = 0.15
+l = 0.13
+fingers = 0
+
+[read_transistor]
+w = 0.3
+l = 0.3
+
+[tile]
+height = 3.6
+
+[array]
+rows = 16
+columns = 16
