@@ -27,7 +27,9 @@ lives.
        VNEG are 1.55 V apart although no device has both as terminals.
      - serious
      - The figure is taken over the terminals of each lv device. VNEG is VDD minus 1.40 V.
-     - Open: the stress script and its unit cases come with the hold bench.
+     - Done: benches/stress.py with tests/test_stress.py, and the hold_stress row (1.406 V at ff,
+       the write wordline at VNEG against a written '1'). Open: the pattern, park, vmin and sweep
+       stress rows, with their benches.
    * - 2
      - A stored '1' exceeds the 1.5 V rating during a read at ff with a 1 fF storage node.
      - serious
@@ -50,9 +52,10 @@ lives.
    * - 5
      - A wider write transistor can't fail retention through leakage alone.
      - serious
-     - The fault width is taken from the step, near 2.5 um, and a second fault doubles WT for the
-       step row.
-     - Open: both faults come with the hold bench.
+     - The retention fault's width is taken from runs on its patched copy, and a second, narrower
+       fault fails the step row. The hold bench gives 0 for a node past the threshold at the start.
+     - Done: faults wide_write_transistor (16 um) and wide_write_transistor_step (3.0 um) in
+       ``signoff run``, and tests/test_hold_bench.py (Hold bench, section Planted faults).
    * - 6
      - The storage-node short voids the pattern run instead of failing it.
      - serious
@@ -82,7 +85,8 @@ lives.
      - The run budget undercounted the hold and park runs.
      - moderate
      - Counts corrected, and the hold step follows its window.
-     - Open: the first timed runs come with the hold bench.
+     - Hold part done: 46 hold runs of 7 s to 12 s each, 77 s of the spec check on 8 cores (Hold
+       bench, section Run time). Open: the first timed pattern run.
 
 Cases of the second review
 --------------------------
@@ -193,8 +197,9 @@ extraction, and row C4 by a cross-check of the studies.
      - serious
      - Size both patches by runs on the patched copy. Note that signoff simulates Magic's netlist,
        where C_SN is 6.9 fF and not 3 fF, so the widths must be taken on that netlist.
-     - Open: unbuilt:fault:wide_write_transistor and unbuilt:fault:wide_write_transistor_step,
-       with the hold bench.
+     - Done: on Magic's netlist the step row fails from between 2.0 um and 3.0 um and retention
+       at 27 C from between 8 um and 12 um at ss. The patches draw 3.0 um in two fingers and 16 um
+       in sixteen, and ``signoff run`` catches both (Hold bench, section Planted faults).
    * - 14
      - The alpha('1') comparison can't agree on a correct cell, since the extracted netlist holds
        wiring only and RT's overlap lives in the model.
@@ -209,9 +214,10 @@ extraction, and row C4 by a cross-check of the studies.
      - C_X is sized on the OpenRCX value, with no Metal1 coupling since those tables give none.
        The cell study and the read column also run with every SN-to-VDD capacitor derated to it
        (ratio 0.4218). Both targets are met there, so no 'tool:' row is needed.
-     - Done: ``make study`` (capacitor, cell study, read column) and tests/test_capacitor.py.
-       Open: the stress rows are still to be run on a derated netlist, with the hold and pattern
-       benches.
+     - Done: ``make study`` (capacitor, cell study, read column, hold) and
+       tests/test_capacitor.py. The hold bench meets every row on the derated array too, with a
+       stress of 1.404 V and a step of 33.7 mV. Open: the pattern bench's stress on a derated
+       netlist.
    * - C1
      - The first comb drawn for the new tile put the SN spine and its via stack just above the
        RWL track, in a notch of the Metal3 plate. Extraction gave 0.104 fF from RWL to SN, so by
@@ -236,8 +242,9 @@ extraction, and row C4 by a cross-check of the studies.
      - moderate
      - None: no narrower pad meets rules Mn.b and Mn.d between the bitlines. The margin is taken
        from the benches.
-     - Open: gc_array:spec:bit_errors (writes of opposite data on the same WBLs while a word is
-       held) and gc_array:spec:retention.
+     - Retention part done: the hold bench writes row 15 with the data opposite to row 0 while
+       row 0 holds, and retention stays at the 60 us window on both netlists. Open:
+       gc_array:spec:bit_errors (writes of opposite data on the same WBLs while a word is held).
    * - C4
      - The cell study held a stored '0' at 0.35 V, a level kept from the first sizing study. The
        '0' that WT writes with its underdriven wordline lies at 20 mV to 61 mV, where RT turns on
@@ -249,3 +256,37 @@ extraction, and row C4 by a cross-check of the studies.
      - Done: ``make study``, where the read column compares alpha('0') with the cell study and
        fails beyond 30 % (7.4 % and 6.6 % at tt).
 
+Findings of the hold bench
+--------------------------
+
+H1 was found by the hold bench, and G1 by a sweep of the tile generator over sizes while it was
+given a write transistor of several fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A '0' written by a 9 ns write wordline pulse sits at 0.19 V to 0.32 V after release. The
+       cell study and the read column write it from an operating point with WWL held at VNEG, where
+       it reaches 20 mV to 61 mV, so their alpha('0') and read time of a '0' are optimistic. RT's
+       gate drive on a read of '0' at ss falls by about a third.
+     - moderate
+     - None in the cell. The write level depends on the pulse that the sequencer gives, so the read
+       of a written '0' is judged on the whole block.
+     - Open: the periphery's directed check, which writes through its drivers and reads back, and
+       gc_array:spec:access.
+   * - G1
+     - Four sizes that the tile generator accepted gave layouts that fail the kit's decks. The tie
+       contacts of some tile widths came within 0.17 um of the mirrored neighbour's (Cnt.b); a WT
+       gate of 0.5 um or more left the RWL Metal2 pad short of its Via1 (M2.c1) and Metal1 too
+       close to the SN bar (M1.b); RT 0.15 um wide with a gate under 0.3 um broke Gat.d.
+     - moderate
+     - All four mended; the default tile and the six sizes of the array note are unchanged (XOR
+       empty). A sweep of 333 sizes as 4 x 4 matrices, outside CI, was clean in the three decks.
+     - Done: tests/test_gain_cell.py, one case for each.

@@ -59,6 +59,19 @@ Sizes come from cells/gain_cell.toml, which both the layout generator and the ne
 read. Its tile height sets the length of the capacitor's teeth. The schematic is the hand-written
 subcircuit cells/gc_tile.spice.
 
+WT may also have several fingers (``fingers`` under [write_transistor], with ``w`` the total), which
+the planted faults of the hold bench use. The fingers are stacked up the column under the WBL line.
+Each WBL diffusion lands on that line through Via1, each SN diffusion reaches right on Metal1 to
+the SN finger, and a poly spine on the left edge, shared with the mirrored neighbour, joins the
+gates. A stack taller than the device band makes the tile taller, while the capacitor keeps the
+length that the height key gives it, so C_X does not grow with WT (5.15 fF to 5.35 fF to VDD from
+8 to 16 fingers, against 6.0 fF for the default). The tile refuses a stack that puts it more than
+20 um from its well tie (rule LU.a) or a Metal3 plate over 30 um both ways (rule Slt.c). Fingers of
+1 to 38 at 1 um each, narrow fingers down to 0.15 um and WT lengths of 0.13 um to 1.0 um were drawn
+as 4 x 4 to 16 x 16 matrices and were clean in the kit's three KLayout decks, outside CI. The sizes
+0.15 um in one finger, 2.0 um in 2 and 4, 8.0 um in 8, 14.4 um in 12 and 16 um in 16 also passed
+signoff's drc, lvs and pex on a copy of the project.
+
 The cell matrix
 ---------------
 

@@ -247,6 +247,17 @@ def test_tall_tile_keeps_the_wide_plate_off_the_read_wordline():
     assert beside.is_empty()
 
 
+@pytest.mark.parametrize("wt_l", [0.5, 1.0])
+def test_long_write_gate_keeps_the_rwl_pad_over_its_via_and_metal1_spaced(wt_l):
+    layout = new_layout()
+    matrix = gc_matrix(layout, replace(BASELINE, wt_l=wt_l, rows=2, columns=2))
+    via1, metal2 = region(matrix.cell, "Via1"), region(matrix.cell, "Metal2")
+    assert (via1 - metal2).is_empty()
+    assert metal2.enclosing_check(via1, rule("Mn.c")).is_empty()
+    assert region(matrix.cell, "Metal1").space_check(rule("M1.b")).is_empty()
+    assert region(matrix.cell, "Metal1").notch_check(rule("M1.b")).is_empty()
+
+
 def test_short_narrow_read_transistor_keeps_the_sn_pad_off_its_activ():
     layout = new_layout()
     tile = gc_tile(layout, replace(BASELINE, rt_w=0.15, rt_l=0.13))
