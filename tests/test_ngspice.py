@@ -285,3 +285,8 @@ def test_jobs_must_be_a_positive_count(capsys, jobs):
     with pytest.raises(SystemExit):
         cell.main(["--openrcx-ratio", "0.5", "--jobs", jobs])
     assert "--jobs" in capsys.readouterr().err
+
+
+def test_deviations_text_gives_each_deviation_in_percent_and_the_limit():
+    assert ngspice.deviations_text({"extracted": 0.055, "openrcx": -0.067}, 0.3) == \
+        "extracted +5.5%, openrcx -6.7% (limit 30%)"

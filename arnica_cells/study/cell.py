@@ -280,9 +280,7 @@ def main(argv=None):
     except StudyError as error:
         print(f"cell: {error}", file=sys.stderr)
         return 1
-    print(f"alpha('1') against its hand value at {HAND_CORNER}: "
-          + ", ".join(f"{variant} {deviation:+.1%}" for variant, deviation in deviations.items())
-          + f" (limit {HAND_AGREEMENT:.0%})")
+    print(f"alpha('1') against its hand value at {HAND_CORNER}: {ngspice.deviations_text(deviations, HAND_AGREEMENT)}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Hold bench on the extracted gc_array_16x16 and on the array with C_X at its OpenRCX value."""
 
 import csv
-import math
 import os
 import re
 import subprocess
@@ -96,16 +95,10 @@ def errors(log):
 
 
 def parse_stress(text, name):
-    values = re.findall(r"^stress_v\s*=\s*(\S+)\s*$", text, re.M)
+    value = ngspice.parse(text, ("stress_v",), name)["stress_v"]
     device = re.findall(r"^stress device:\s*(.+)$", text, re.M)
-    if len(values) != 1 or len(device) != 1:
-        raise StudyError(f"{name}: the stress script printed {len(values)} stress_v and {len(device)} device lines")
-    try:
-        value = float(values[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise StudyError(f"{name}: stress_v = {values[0]!r} is not a number")
+    if len(device) != 1:
+        raise StudyError(f"{name}: the stress script printed {len(device)} device lines")
     return value, device[0].strip()
 
 
@@ -326,8 +319,7 @@ def main(argv=None):
         print(f"hold: {error}", file=sys.stderr)
         return 1
     print(f"step of {HAND_CELL} against its hand value at {HAND_CORNER}: "
-          + ", ".join(f"{variant} {deviation:+.1%}" for variant, deviation in deviations.items())
-          + f" (limit {HAND_AGREEMENT:.0%})")
+          f"{ngspice.deviations_text(deviations, HAND_AGREEMENT)}")
     return 0
 
 

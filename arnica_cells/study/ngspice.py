@@ -171,3 +171,8 @@ def markdown(header, rows):
 
 def derated(count, nodes, ratio):
     return f"openrcx: {count} capacitor{'s' if count != 1 else ''} between {nodes} and VDD scaled by {ratio:g}"
+
+
+def deviations_text(deviations, limit):
+    """Each name's deviation in percent, and the limit."""
+    return ", ".join(f"{name} {deviation:+.1%}" for name, deviation in deviations.items()) + f" (limit {limit:.0%})"

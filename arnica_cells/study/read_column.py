@@ -480,8 +480,7 @@ def main(argv=None):
     try:
         deviations = compare_lumped(rows)
         print(f"extracted against the lumped column at word {LUMPED_WORD}: "
-              + ", ".join(f"{key} {deviation:+.1%}" for key, deviation in deviations.items())
-              + f" (limit {AGREEMENT:.0%})")
+              f"{ngspice.deviations_text(deviations, AGREEMENT)}")
     except StudyError as error:
         print(f"read_column: {error}", file=sys.stderr)
         failed = True
