@@ -13,7 +13,6 @@
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vvneg vneg 0 {vneg}
 vvpark vpark 0 {vpark}
 
 * written rows: r0c0 '1', r0c15 '0', r15c0 '0', r15c15 '1'

@@ -58,7 +58,7 @@ node fails both rows.
 Results
 -------
 
-``signoff run signoff/gc_array.toml`` of Tue Dec 22 01:55 UTC 2026 met every hold row on Magic's
+``signoff run signoff/gc_array.toml`` of Tue Dec 22 01:53 UTC 2026 met every hold row on Magic's
 netlist. Retention is taken at 27 C at each corner, and the step and stress at each corner's own
 temperature.
 
