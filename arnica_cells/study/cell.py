@@ -162,6 +162,11 @@ def parse(text, name):
     return figures
 
 
+def read_gate(figures):
+    """RT's whole gate capacitance in fF: PSP103's cgg, both side overlaps and the gate-to-bulk overlap."""
+    return figures["rt_cgg_ff"] + figures["rt_cgsol_ff"] + figures["rt_cgdol_ff"] + figures["rt_cgbov_ff"]
+
+
 def hand(figures, tile):
     """alpha('1') from the extracted wiring and the model capacitances of RT and WT at the '1' bias.
 
@@ -174,7 +179,7 @@ def hand(figures, tile):
     """
     side = tile.rwl_side
     rt_gate_rwl = figures[f"rt_cg{side}_ff"] + figures[f"rt_cg{side}ol_ff"]
-    rt_gate = figures["rt_cgg_ff"] + figures["rt_cgsol_ff"] + figures["rt_cgdol_ff"] + figures["rt_cgbov_ff"]
+    rt_gate = read_gate(figures)
     wt_sn = figures["wt_cjs_ff"] + figures["wt_cgsol_ff"]
     alpha = (tile.wiring_rwl_ff + rt_gate_rwl) / (tile.wiring_sn_ff + rt_gate + wt_sn)
     return {"wiring_rwl_ff": tile.wiring_rwl_ff, "wiring_sn_ff": tile.wiring_sn_ff, "rt_gate_rwl_ff": rt_gate_rwl,

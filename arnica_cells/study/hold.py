@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from arnica_cells.study import extracted, ngspice
+from arnica_cells.study.cell import read_gate
 from arnica_cells.study.ngspice import CORNERS, StudyError
 
 BENCH = Path("benches/hold.sp")
@@ -174,8 +175,7 @@ def hand_step(figures, wiring_wwl_ff, wiring_sn_ff, sn_v):
     """
     side = "s" if sn_v > figures["park_v"] else "d"
     overlap = figures[f"wt_cg{side}ol_ff"]
-    rt_gate = figures["rt_cgg_ff"] + figures["rt_cgsol_ff"] + figures["rt_cgdol_ff"] + figures["rt_cgbov_ff"]
-    c_sn = wiring_sn_ff + rt_gate + figures[f"wt_cj{side}_ff"] + overlap
+    c_sn = wiring_sn_ff + read_gate(figures) + figures[f"wt_cj{side}_ff"] + overlap
     step = 1000 * (wiring_wwl_ff + overlap) * figures["swing_v"] / c_sn
     return {"wiring_wwl_ff": wiring_wwl_ff, "wiring_sn_ff": wiring_sn_ff, "wt_overlap_ff": overlap,
             "c_sn_ff": c_sn, "step_hand_mv": step}
