@@ -63,3 +63,19 @@ def write_all(folder, path=gain_params.DEFAULT):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "gc_tile.spice").write_text(f"* gc_tile, written by arnica_cells/netlist.py from cells/gc_tile.spice\n{gc_tile(cell_params)}")
     (folder / "gc_array_16x16.spice").write_text(gc_array(cell_params))
+
+
+def device_values(devices):
+    """Placeholders NAME_w, NAME_l and NAME_ng of a periphery cell's devices, w being the total."""
+    values = {}
+    for name, device in devices.items():
+        values[f"{name}_w"] = _um(device.w)
+        values[f"{name}_l"] = _um(device.l)
+        values[f"{name}_ng"] = str(device.fingers)
+    return values
+
+
+def periphery_cell(name, path=gain_params.PERIPHERY):
+    """The hand-written subcircuit cells/NAME.spice with its sizes from the periphery parameter set."""
+    devices = gain_params.load_periphery(path)[name]
+    return leaf(name, device_values(devices))

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..tech import snap
+
 DEFAULT = Path(__file__).resolve().parents[2] / "cells" / "gain_cell.toml"
 
 SCHEMA = {
@@ -66,3 +68,59 @@ def load(path=DEFAULT):
                     values["read_transistor.w"], values["read_transistor.l"],
                     values["tile.height"], values["array.rows"], values["array.columns"],
                     values["write_transistor.fingers"])
+
+
+PERIPHERY = DEFAULT.parent / "periphery.toml"
+PERIPHERY_CELLS = {
+    "wwl_driver": ("input_p", "input_n", "shift_p", "latch_n", "out_p", "out_n"),
+    "rwl_driver": ("first_p", "first_n", "second_p", "second_n"),
+    "wbl_driver": ("enable_p", "enable_n", "data_p", "data_n", "drive_p", "drive_n", "park_p", "park_n"),
+    "rbl_sense": ("discharge_n", "sense_p", "sense_n", "buffer_p", "buffer_n", "out_p", "out_n"),
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float          # total over the fingers, um
+    l: float
+    fingers: int
+
+
+def _device(path, where, entry):
+    if not isinstance(entry, dict) or set(entry) != {"w", "l", "fingers"}:
+        raise ParameterError(f"{path}: {where} must be a table of w, l and fingers")
+    w, l, fingers = entry["w"], entry["l"], entry["fingers"]
+    for key, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ParameterError(f"{path}: {where} {key} = {value!r} must be a positive number")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ParameterError(f"{path}: {where} fingers = {fingers!r} must be a whole number, at least 1")
+    try:
+        snap(w / fingers)
+        snap(l)
+    except ValueError as error:
+        raise ParameterError(f"{path}: {where} w / fingers = {w} / {fingers}, l = {l}: {error}") from None
+    return Device(float(w), float(l), fingers)
+
+
+def load_periphery(path=PERIPHERY):
+    """The periphery's device sizes as {cell: {device: Device}}."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read the periphery parameter file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    unknown = set(data) - set(PERIPHERY_CELLS)
+    if unknown:
+        raise ParameterError(f"{path}: unknown tables {sorted(unknown)}")
+    result = {}
+    for cell, names in PERIPHERY_CELLS.items():
+        section = data.get(cell)
+        if not isinstance(section, dict):
+            raise ParameterError(f"{path}: the table [{cell}] is missing")
+        if set(section) != set(names):
+            raise ParameterError(f"{path}: [{cell}] must hold exactly {', '.join(names)}")
+        result[cell] = {name: _device(path, f"[{cell}] {name}", section[name]) for name in names}
+    return result
