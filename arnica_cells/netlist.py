@@ -40,29 +40,63 @@ def gc_tile(cell_params):
     return leaf("gc_tile", values)
 
 
-def array_ports(cell_params):
+PERIPHERY_CELLS = ("wwl_driver", "rwl_driver", "wbl_driver", "rbl_sense")
+
+
+def matrix_ports(cell_params):
     rows, columns = cell_params.rows, cell_params.columns
     return ([f"WWL{r}" for r in range(rows)] + [f"RWL{r}" for r in range(rows)]
             + [f"WBL{c}" for c in range(columns)] + [f"RBL{c}" for c in range(columns)] + ["VDD", "VSS"])
 
 
-def gc_array(cell_params, name="gc_array_16x16"):
-    """The matrix of gc_tile instances, one for each bit; VSS ties only the substrate so far."""
+def array_ports(cell_params):
+    """The block's ports as the architecture's port table orders them; VPARK is an input for now."""
+    rows, columns = cell_params.rows, cell_params.columns
+    return (["VDD", "VSS", "VNEG"] + [f"WWL_EN{r}" for r in range(rows)] + [f"RWL_EN{r}" for r in range(rows)]
+            + [f"DIN{c}" for c in range(columns)] + ["WE", "RBL_DIS"] + [f"DOUT{c}" for c in range(columns)]
+            + ["VPARK"])
+
+
+def _tiles(cell_params):
+    return [f"Xr{row}c{column} WBL{column} RBL{column} WWL{row} RWL{row} VDD gc_tile"
+            for row in range(cell_params.rows) for column in range(cell_params.columns)]
+
+
+def gc_matrix(cell_params, name="gc_matrix_16x16"):
+    """The matrix of gc_tile instances, one for each bit, with its wordlines and bitlines as ports."""
     lines = [f"* {name}: {cell_params.rows} x {cell_params.columns} gain cells, written by arnica_cells/netlist.py",
-             gc_tile(cell_params).rstrip(), "", f".subckt {name} " + " ".join(array_ports(cell_params))]
-    for row in range(cell_params.rows):
-        for column in range(cell_params.columns):
-            lines.append(f"Xr{row}c{column} WBL{column} RBL{column} WWL{row} RWL{row} VDD gc_tile")
+             gc_tile(cell_params).rstrip(), "", f".subckt {name} " + " ".join(matrix_ports(cell_params))]
+    lines += _tiles(cell_params) + [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def gc_array(cell_params, name="gc_array_16x16", periphery=gain_params.PERIPHERY):
+    """The block: the matrix with a wordline driver pair on each row and a write driver and sense path
+    on each column. The tiles are instances of the block itself, so their nets keep short names."""
+    rows, columns = cell_params.rows, cell_params.columns
+    lines = [f"* {name}: {rows} x {columns} gain cells with their drivers and sense path, written by "
+             "arnica_cells/netlist.py", gc_tile(cell_params).rstrip(), ""]
+    lines += [periphery_cell(cell, periphery).rstrip() + "\n" for cell in PERIPHERY_CELLS]
+    lines.append(f".subckt {name} " + " ".join(array_ports(cell_params)))
+    lines += _tiles(cell_params)
+    lines += [f"Xwwl{r} WWL_EN{r} WWL{r} VDD VSS VNEG wwl_driver" for r in range(rows)]
+    lines += [f"Xrwl{r} RWL_EN{r} RWL{r} VDD VSS rwl_driver" for r in range(rows)]
+    lines += [f"Xwbl{c} DIN{c} WE VPARK WBL{c} VDD VSS wbl_driver" for c in range(columns)]
+    lines += [f"Xrbl{c} RBL{c} RBL_DIS DOUT{c} VDD VSS rbl_sense" for c in range(columns)]
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
-def write_all(folder, path=gain_params.DEFAULT):
+def write_all(folder, path=gain_params.DEFAULT, periphery=gain_params.PERIPHERY):
     cell_params = gain_params.load(path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "gc_tile.spice").write_text(f"* gc_tile, written by arnica_cells/netlist.py from cells/gc_tile.spice\n{gc_tile(cell_params)}")
-    (folder / "gc_array_16x16.spice").write_text(gc_array(cell_params))
+    (folder / "gc_matrix_16x16.spice").write_text(gc_matrix(cell_params))
+    (folder / "gc_array_16x16.spice").write_text(gc_array(cell_params, periphery=periphery))
+    for cell in PERIPHERY_CELLS:
+        (folder / f"{cell}.spice").write_text(f"* {cell}, written by arnica_cells/netlist.py from cells/{cell}.spice "
+                                              f"and cells/periphery.toml\n{periphery_cell(cell, periphery)}")
 
 
 def device_values(devices):

@@ -29,13 +29,29 @@ LAYERS = {
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
 }
 
 RULES = {
     # 5.1 NWell
+    "NW.a": 620,    # NWell width
+    "NW.b": 620,    # NWell space or notch, same net
+    "NW.b1": 1800,  # PWell width between NWell regions of different nets
     "NW.c": 310,    # NWell enclosure of P+Activ
+    "NW.d": 310,    # NWell space to N+Activ outside it
     "NW.e": 240,    # NWell enclosure of an NWell tie
     "NW.f": 240,    # NWell space to a substrate tie
+    # 5.3 nBuLay
+    "NBL.a": 1000,  # nBuLay width
+    "NBL.b": 1500,  # nBuLay space or notch, same net
+    "NBL.c": 3200,  # PWell width between nBuLay regions of different nets
+    "NBL.d": 2200,  # PWell width between nBuLay and NWell of different nets
+    "NBL.e": 1000,  # nBuLay space to unrelated N+Activ
+    "NBL.f": 500,   # nBuLay space to unrelated P+Activ
+    # nmosi, the NMOS in an isolated PWell (Iso-PWell-Activ = Activ AND nBuLay, not in NWell)
+    "nmosi.b": 1240,  # nBuLay enclosure of Iso-PWell-Activ
+    "nmosi.c": 390,   # NWell space to Iso-PWell-Activ
+    "nmosi.d": 620,   # width of NWell AND nBuLay in the unbroken ring around Iso-PWell-Activ
     # 5.5 Activ
     "Act.a": 150,   # Activ width
     "Act.b": 210,   # Activ space
@@ -47,6 +63,8 @@ RULES = {
     "Gat.d": 70,    # GatPoly space to Activ
     "Gat.e": 90000,  # GatPoly area, nm2
     # 5.10 pSD
+    "pSD.a": 310,   # pSD width
+    "pSD.b": 310,   # pSD space or notch
     "pSD.c": 180,   # pSD enclosure of P+Activ in NWell
     "pSD.c1": 30,   # pSD enclosure of P+Activ in PWell
     "pSD.d": 180,   # pSD space to unrelated N+Activ in PWell
@@ -77,12 +95,14 @@ RULES = {
     # 5.19 Via1 and 5.20 Via(n=2-4); Vn.a and Vn.c equal V1.a and Mn.c
     "V1.a": 190,    # Via1 width, exact
     "V1.c": 10,     # Metal1 enclosure of Via1
+    "V1.b": 220,    # Via1 space, and Vn.b of Via2..4
     "Mn.c": 5,      # Metal(n) enclosure of Via(n-1), and Vn.c
-    "Vn.c1": 50,    # Metal(n) end-cap enclosure of Via(n)
+    "Vn.c1": 50,    # Metal(n) end-cap enclosure of Via(n), and of Via1 by Metal1 (V1.c1)
     # Slits
     "Slt.c": 30000,  # Metal1..5 width without a slit, at most
     # 7.2 Latch-up
     "LU.a": 20000,  # P+Activ in NWell to the nearest NWell tie, at most
+    "LU.b": 20000,  # N+Activ in PWell to the nearest pSD-PWell tie, at most
 }
 
 

@@ -3,9 +3,10 @@
 .param vneg={vdd - 1.40} vpark={0.5 * vdd}
 .param tedge=0.2n window=60u
 
-* Row 0 is written in the cycle from 10 ns and row 15 in the cycle from 30 ns. Each write wordline
-* is released at mid-cycle, and the write bitlines move only at the next cycle's start, so row 0
-* holds while the bitlines swing to row 15's opposite data. The window runs from row 15's release.
+* Row 0 is written in the cycle from 10 ns and row 15 in the cycle from 30 ns, through the block's
+* own drivers. Each WWL_EN falls at mid-cycle and WE and DIN move only at a cycle's start, so WE
+* falls half a cycle after the last release, and row 0 holds while the bitlines swing to row 15's
+* opposite data. The window runs from row 15's release.
 .param t0=20n t15=40n settle=5n
 .csparam t0={t0} t15={t15} t0_before={t0 - 0.1n} t15_before={t15 - 0.1n}
 .csparam t0_after={t0 + settle} t15_after={t15 + settle} tstop={t15 + window} tmax={window / 1000}
@@ -13,84 +14,76 @@
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+vvneg vneg 0 {vneg}
 vvpark vpark 0 {vpark}
 
-* written rows: r0c0 '1', r0c15 '0', r15c0 '0', r15c15 '1'
-vwwl0 wwl0 0 pwl(0 {vdd} {t0 - 9n} {vdd} {t0 - 9n + tedge} {vneg} {t0} {vneg} {t0 + tedge} {vdd})
-vwwl15 wwl15 0 pwl(0 {vdd} {t15 - 9n} {vdd} {t15 - 9n + tedge} {vneg} {t15} {vneg} {t15 + tedge} {vdd})
-vwbl0 wbl0 0 pwl(0 {vpark} 10n {vpark} {10n + tedge} {vdd} 30n {vdd} {30n + tedge} 0 50n 0 {50n + tedge} {vpark})
-vwbl15 wbl15 0 pwl(0 {vpark} 10n {vpark} {10n + tedge} 0 30n 0 {30n + tedge} {vdd} 50n {vdd} {50n + tedge} {vpark})
+* written rows: r0c0 '1', r0c15 '0', r15c0 '0', r15c15 '1'; the other bits of both rows '0'
+vwwl_en0 wwl_en0 0 pwl(0 0 10n 0 {10n + tedge} {vdd} {t0} {vdd} {t0 + tedge} 0)
+vwwl_en15 wwl_en15 0 pwl(0 0 30n 0 {30n + tedge} {vdd} {t15} {vdd} {t15 + tedge} 0)
+vwe we 0 pwl(0 0 10n 0 {10n + tedge} {vdd} 50n {vdd} {50n + tedge} 0)
+vdin0 din0 0 pwl(0 0 10n 0 {10n + tedge} {vdd} 30n {vdd} {30n + tedge} 0)
+vdin15 din15 0 pwl(0 0 30n 0 {30n + tedge} {vdd})
 
-* other rows idle, other write bitlines parked, read wordlines low, read bitlines discharged
-vwwl1 wwl1 0 {vdd}
-vwwl2 wwl2 0 {vdd}
-vwwl3 wwl3 0 {vdd}
-vwwl4 wwl4 0 {vdd}
-vwwl5 wwl5 0 {vdd}
-vwwl6 wwl6 0 {vdd}
-vwwl7 wwl7 0 {vdd}
-vwwl8 wwl8 0 {vdd}
-vwwl9 wwl9 0 {vdd}
-vwwl10 wwl10 0 {vdd}
-vwwl11 wwl11 0 {vdd}
-vwwl12 wwl12 0 {vdd}
-vwwl13 wwl13 0 {vdd}
-vwwl14 wwl14 0 {vdd}
-vwbl1 wbl1 vpark 0
-vwbl2 wbl2 vpark 0
-vwbl3 wbl3 vpark 0
-vwbl4 wbl4 vpark 0
-vwbl5 wbl5 vpark 0
-vwbl6 wbl6 vpark 0
-vwbl7 wbl7 vpark 0
-vwbl8 wbl8 vpark 0
-vwbl9 wbl9 vpark 0
-vwbl10 wbl10 vpark 0
-vwbl11 wbl11 vpark 0
-vwbl12 wbl12 vpark 0
-vwbl13 wbl13 vpark 0
-vwbl14 wbl14 vpark 0
-vrwl0 rwl0 0 0
-vrwl1 rwl1 0 0
-vrwl2 rwl2 0 0
-vrwl3 rwl3 0 0
-vrwl4 rwl4 0 0
-vrwl5 rwl5 0 0
-vrwl6 rwl6 0 0
-vrwl7 rwl7 0 0
-vrwl8 rwl8 0 0
-vrwl9 rwl9 0 0
-vrwl10 rwl10 0 0
-vrwl11 rwl11 0 0
-vrwl12 rwl12 0 0
-vrwl13 rwl13 0 0
-vrwl14 rwl14 0 0
-vrwl15 rwl15 0 0
-vrbl0 rbl0 0 0
-vrbl1 rbl1 0 0
-vrbl2 rbl2 0 0
-vrbl3 rbl3 0 0
-vrbl4 rbl4 0 0
-vrbl5 rbl5 0 0
-vrbl6 rbl6 0 0
-vrbl7 rbl7 0 0
-vrbl8 rbl8 0 0
-vrbl9 rbl9 0 0
-vrbl10 rbl10 0 0
-vrbl11 rbl11 0 0
-vrbl12 rbl12 0 0
-vrbl13 rbl13 0 0
-vrbl14 rbl14 0 0
-vrbl15 rbl15 0 0
+* other rows idle, read wordlines low, read bitlines held discharged
+vwwl_en1 wwl_en1 0 0
+vwwl_en2 wwl_en2 0 0
+vwwl_en3 wwl_en3 0 0
+vwwl_en4 wwl_en4 0 0
+vwwl_en5 wwl_en5 0 0
+vwwl_en6 wwl_en6 0 0
+vwwl_en7 wwl_en7 0 0
+vwwl_en8 wwl_en8 0 0
+vwwl_en9 wwl_en9 0 0
+vwwl_en10 wwl_en10 0 0
+vwwl_en11 wwl_en11 0 0
+vwwl_en12 wwl_en12 0 0
+vwwl_en13 wwl_en13 0 0
+vwwl_en14 wwl_en14 0 0
+vrwl_en0 rwl_en0 0 0
+vrwl_en1 rwl_en1 0 0
+vrwl_en2 rwl_en2 0 0
+vrwl_en3 rwl_en3 0 0
+vrwl_en4 rwl_en4 0 0
+vrwl_en5 rwl_en5 0 0
+vrwl_en6 rwl_en6 0 0
+vrwl_en7 rwl_en7 0 0
+vrwl_en8 rwl_en8 0 0
+vrwl_en9 rwl_en9 0 0
+vrwl_en10 rwl_en10 0 0
+vrwl_en11 rwl_en11 0 0
+vrwl_en12 rwl_en12 0 0
+vrwl_en13 rwl_en13 0 0
+vrwl_en14 rwl_en14 0 0
+vrwl_en15 rwl_en15 0 0
+vdin1 din1 0 0
+vdin2 din2 0 0
+vdin3 din3 0 0
+vdin4 din4 0 0
+vdin5 din5 0 0
+vdin6 din6 0 0
+vdin7 din7 0 0
+vdin8 din8 0 0
+vdin9 din9 0 0
+vdin10 din10 0 0
+vdin11 din11 0 0
+vdin12 din12 0 0
+vdin13 din13 0 0
+vdin14 din14 0 0
+vrbl_dis rbl_dis 0 {vdd}
 
-xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1
-+ rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3
-+ wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5
-+ rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vss gc_array_16x16
+xdut vdd vss vneg wwl_en0 wwl_en1 wwl_en2 wwl_en3 wwl_en4 wwl_en5 wwl_en6 wwl_en7 wwl_en8 wwl_en9
++ wwl_en10 wwl_en11 wwl_en12 wwl_en13 wwl_en14 wwl_en15 rwl_en0 rwl_en1 rwl_en2 rwl_en3 rwl_en4
++ rwl_en5 rwl_en6 rwl_en7 rwl_en8 rwl_en9 rwl_en10 rwl_en11 rwl_en12 rwl_en13 rwl_en14 rwl_en15 din0
++ din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we rbl_dis dout0
++ dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vpark gc_array_16x16
 
 * replica RT, diode connected at 100 nA (W/L = 1): v(threshold) is VDD - |Vth(RT)|
 xreplica threshold threshold vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 ireplica threshold 0 100n
+
+* KLU, since Sparse 1.3 orders the block's matrix with far more fill-in at tt and ff
+.options klu
 
 .control
 set num_threads=1

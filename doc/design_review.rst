@@ -279,8 +279,9 @@ given a write transistor of several fingers.
      - moderate
      - None in the cell. The write level depends on the pulse that the sequencer gives, so the read
        of a written '0' is judged on the whole block.
-     - Open: the periphery's directed check, which writes through its drivers and reads back, and
-       gc_array:spec:access.
+     - The periphery's directed check writes through the block's own drivers and reads back, and
+       reports the read time of a written '0' (Periphery, section Directed check). Open:
+       gc_array:spec:access, with the pattern bench.
    * - G1
      - Four sizes that the tile generator accepted gave layouts that fail the kit's decks. The tie
        contacts of some tile widths came within 0.17 um of the mirrored neighbour's (Cnt.b); a WT
@@ -290,3 +291,39 @@ given a write transistor of several fingers.
      - All four mended; the default tile and the six sizes of the array note are unchanged (XOR
        empty). A sweep of 333 sizes as 4 x 4 matrices, outside CI, was clean in the three decks.
      - Done: tests/test_gain_cell.py, one case for each.
+
+Findings of the periphery
+-------------------------
+
+P1 and P2 were found by the first runs of the periphery's directed check, on the extracted matrix
+with the drivers and sense path as schematics, and were mended before the cells were signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - When WWL_EN rises, XPS1 turns off before XPS2 has pulled XB up, so the latch node X floats
+       at VDD. XB's rise then lifts it through the gate of XNL2, and the WWL_EN edge through XPS1,
+       to 0.36 V above VDD. XNL1 saw 1.71 V to 1.75 V between drain and source, and a smaller
+       shift PMOS or a longer latch NMOS did not bring it under 1.5 V.
+     - serious
+     - NMOS capacitors of 2 um by 1 um (XC1, XC2) from X and XB to VNEG in the isolated p-well,
+       which hold the lift to a few tens of mV. With a 50 ps WWL_EN edge the driver alone then
+       peaks at 1.46 V to 1.48 V.
+     - Done: the directed check's stress figure and hold_stress, both through the block's own
+       drivers.
+   * - P2
+     - A read raises RWL beside the WWL of its row, with 7.0 fF between them on the extracted
+       matrix, half of WWL's wiring. The 1 um output PMOS of the WWL driver let WWL overshoot VDD
+       by up to 0.18 V at ff, so XNO saw 1.52 V to 1.58 V.
+     - serious
+     - The output PMOS of the WWL driver is 4.5 um in three fingers. A driver-and-coupling bench
+       gave 1.45 V at ff; 3 um gave 1.48 V.
+     - Done: the directed check's stress figure. The pattern bench's stress row will see the same
+       case on every read.

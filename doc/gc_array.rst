@@ -75,11 +75,12 @@ signoff's drc, lvs and pex on a copy of the project.
 The cell matrix
 ---------------
 
-gc_array_16x16 holds 16 x 16 tiles, with odd columns mirrored about the vertical axis and odd rows
-about the horizontal axis. One NWell covers the matrix, ringed by an NWell tie at VDD that takes
+gc_matrix_16x16 holds 16 x 16 tiles, with odd columns mirrored about the vertical axis and odd rows
+about the horizontal axis. It is a cell of its own, signed off on its own, and gc_array_16x16 places
+it with its drivers and sense path (Periphery). One NWell covers the matrix, ringed by an NWell tie at VDD that takes
 each row pair's VDD rail, and a substrate tie at VSS rings the well. WWL and RWL leave on Metal3 to
 the left, WBL on Metal2 to the top and RBL on Metal2 to the bottom, where the drivers and the
-sense path will be placed. Each port is labelled on its metal at its end. Over the matrix, Metal4
+sense path are placed. Each port is labelled on its metal at its end. Over the matrix, Metal4
 and Metal5 belong to the capacitor and the VDD combs, joined from tile to tile across the shared
 edges.
 

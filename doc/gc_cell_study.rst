@@ -129,10 +129,11 @@ so errs towards a larger alpha('1').
 Read column
 -----------
 
-``python -m arnica_cells.study.read_column`` reads column 0 of the extracted gc_array_16x16, so RBL
-carries its own extracted wiring, the 16 cells on it and its coupling to the other columns. Every
-port is driven by an ideal source until the drivers and the sense path exist, and each RBL has an
-sg13_lv_nmos (1/0.13 um) to discharge it. The other 14 rows of column 0 hold '0', so RBL sees the
+``python -m arnica_cells.study.read_column`` reads column 0 of the extracted gc_matrix_16x16, the
+matrix without its periphery, so RBL carries its own extracted wiring, the 16 cells on it and its
+coupling to the other columns. Every port is driven by an ideal source, and each RBL has an
+sg13_lv_nmos (1/0.13 um) to discharge it. The periphery's directed check reads the whole block
+through its own drivers and sense path (Periphery, section Directed check). The other 14 rows of column 0 hold '0', so RBL sees the
 clamp of an all-zero column. Each job writes word 0 or word 15 with WWL at VNEG, releases WWL,
 parks the WBLs at VDD/2 1 ns later, discharges RBL and releases it, then raises the selected RWL
 with a 50 ps edge for 20 ns. The read time runs from RWL at 50 % to RBL at 0.3 V on a read of '0'.
@@ -140,7 +141,9 @@ The clamp is RBL 10 ps before RWL falls. SN - RBL is the largest gate-to-drain v
 selected RT while a '1' is read.
 
 The figures below come from the run of Tue Dec 22 01:36 UTC 2026 (``make study``) on the netlist
-of ``signoff extract signoff/gc_array.toml gc_array_16x16``, with ::
+of ``signoff extract signoff/gc_array.toml gc_array_16x16``, then the matrix alone. The run of
+``make study`` of Tue Dec 22 05:27 UTC 2026, on gc_matrix_16x16, gave the same figures to the digits
+shown. Both ran ::
 
     python -m arnica_cells.study.read_column --openrcx-ratio 0.4218 --cell-results build/study/cell/results.csv
 

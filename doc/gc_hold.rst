@@ -4,10 +4,11 @@ Hold bench
 The bench
 ---------
 
-benches/hold.sp writes the four corner cells of gc_array_16x16, releases their write wordlines,
-parks every write bitline and watches each storage node for 60 us. It drives the array's pins
-from its own sources, since the drivers and the park generator are not drawn yet. VNEG is
-VDD - 1.40 V and the park level is VDD/2.
+benches/hold.sp writes the four corner cells of gc_array_16x16 through the block's own write
+wordline and write bitline drivers, releases their write wordlines, parks every write bitline and
+watches each storage node for 60 us. It drives only the block's pins: WWL_EN, WE and DIN, with
+every RWL_EN low and RBL_DIS high. VNEG is VDD - 1.40 V and VPARK is VDD/2, from sources of the
+bench until the park generator is placed. The rest of each row and column is written '0'.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +16,29 @@ VDD - 1.40 V and the park level is VDD/2.
    * - Time
      - Event
    * - 10 ns
-     - WBL0 goes to VDD and WBL15 to 0
-   * - 11 ns to 20 ns
+     - WE rises, DIN0 goes high and DIN15 stays low, and WWL_EN0 rises
+   * - 10 ns to 20 ns
      - WWL0 at VNEG: r0c0 is written '1' and r0c15 '0'
+   * - 20 ns
+     - WWL_EN0 falls, and WWL0 returns to VDD
    * - 30 ns
-     - WBL0 goes to 0 and WBL15 to VDD, while row 0 holds
-   * - 31 ns to 40 ns
+     - DIN0 falls and DIN15 rises while row 0 holds, and WWL_EN15 rises
+   * - 30 ns to 40 ns
      - WWL15 at VNEG: r15c0 is written '0' and r15c15 '1'
+   * - 40 ns
+     - WWL_EN15 falls
    * - 50 ns
-     - both write bitlines go to the park level
+     - WE falls, and every write bitline goes to VPARK
    * - 40 ns + 60 us
      - end of the window
 
-Each write wordline is released at mid-cycle and the bitlines move only at the next cycle's start,
-as the sequencer will do it. Row 0 therefore sees a full swing of both bitlines to the opposite
-data while it holds. The other rows idle with WWL at VDD, every RWL is at 0 and every RBL is held
-discharged. The edges take 0.2 ns. The largest time step is the window over 1000, and the
-sources' corners set breakpoints, so a run stays near 10 s with 1,100 time points.
+Each WWL_EN falls at mid-cycle, and WE and DIN move only at a cycle's start, as the sequencer will
+do it, so WE falls half a cycle after the last release. Row 0 therefore sees a full swing of both
+corner bitlines to the opposite data while it holds. The other rows idle with WWL at VDD, every
+RWL is at 0 and every RBL is held discharged. The edges take 0.2 ns. The largest time step is the
+window over 1000, and the sources' corners set breakpoints, so a run has about 1,100 time points.
+The bench selects ngspice's KLU solver: with Sparse 1.3, a tt run of the whole block took over 7
+minutes, and with KLU 30 s, for the same figures.
 
 The bench prints three figures. ``sn_step_mv`` is the larger change of SN across a release, from
 0.1 ns before the wordline rises to 5 ns after it, of the four cells. ``retention_us`` is the
@@ -58,9 +65,9 @@ node fails both rows.
 Results
 -------
 
-``signoff run signoff/gc_array.toml`` of Tue Dec 22 01:53 UTC 2026 met every hold row on Magic's
-netlist. Retention is taken at 27 C at each corner, and the step and stress at each corner's own
-temperature.
+``signoff run signoff/gc_array.toml`` of Tue Dec 22 05:41 UTC 2026 met every hold row on Magic's
+netlist of the whole block. Retention is taken at 27 C at each corner, and the step and stress at
+each corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -83,24 +90,25 @@ temperature.
      - every corner
    * - sn_step
      - at most 150 mV
-     - 16.7 mV
+     - 17.5 mV
      - ff
    * - sn_step_mc
      - at most 150 mV
-     - 17.0 mV
-     - tt, sample 9
+     - 18.2 mV
+     - tt, sample 12
    * - hold_stress
      - at most 1.5 V
-     - 1.406 V
-     - ff
+     - 1.482 V
+     - tt
 
 No stored level came near its threshold within the window at any corner, so each retention figure is
-a lower bound. The stress is WT of r0c0 while it writes '1': its gate is at VNEG and its drain at
-VDD, 1.40 V by design, plus 6 mV that the falling wordline couples into SN.
+a lower bound. The stress is now in the write wordline driver of row 15: the gate of its latch
+capacitor XC1, on the latch node X, against VNEG as WWL_EN15 rises (Periphery, section Write
+wordline driver). With the wordlines driven by ideal sources it was WT of r0c0 at 1.406 V.
 
 ``make study`` runs the same bench through ``python -m arnica_cells.study.hold`` on the extracted
-array and on the array with every SN-to-VDD capacitor scaled to its OpenRCX value (ratio 0.4218,
-Gain-cell study, section The capacitor). The figures below are from its run of Tue Dec 22 01:58
+block and on the block with every SN-to-VDD capacitor scaled to its OpenRCX value (ratio 0.4218,
+Gain-cell study, section The capacitor). The figures below are from its run of Tue Dec 22 05:31
 UTC 2026.
 
 .. list-table::
@@ -119,97 +127,97 @@ UTC 2026.
      - tt
      - 27
      - 0.818
-     - 1.215
-     - 0.285
-     - 16.3
+     - 1.217
+     - 0.282
+     - 16.9
      - 60
-     - 1.405
+     - 1.482
    * - extracted
      - ss
      - 27
      - 0.642
      - 1.095
-     - 0.260
-     - 16.1
+     - 0.256
+     - 15.2
      - 60
-     - 1.401
+     - 1.477
    * - extracted
      - ss
      - 125
      - 0.722
-     - 1.095
-     - 0.201
-     - 15.7
+     - 1.098
+     - 0.196
+     - 17.5
      - 60
-     - 1.400
+     - 1.481
    * - extracted
      - ff
      - -55
      - 0.946
-     - 1.333
-     - 0.335
-     - 16.7
+     - 1.337
+     - 0.333
+     - 17.5
      - 60
-     - 1.406
+     - 1.479
    * - extracted
      - ff
      - 27
      - 1.001
-     - 1.334
-     - 0.311
-     - 16.4
+     - 1.335
+     - 0.308
+     - 15.5
      - 60
-     - 1.405
+     - 1.479
    * - openrcx
      - tt
      - 27
      - 0.818
-     - 1.225
-     - 0.278
-     - 33.1
+     - 1.230
+     - 0.274
+     - 31.9
      - 60
-     - 1.404
+     - 1.482
    * - openrcx
      - ss
      - 27
      - 0.642
-     - 1.106
-     - 0.254
-     - 32.8
+     - 1.105
+     - 0.251
+     - 31.4
      - 60
-     - 1.401
+     - 1.477
    * - openrcx
      - ss
      - 125
      - 0.722
-     - 1.107
-     - 0.189
-     - 32.3
+     - 1.112
+     - 0.184
+     - 31.4
      - 60
-     - 1.400
+     - 1.481
    * - openrcx
      - ff
      - -55
      - 0.946
-     - 1.342
-     - 0.322
-     - 33.7
+     - 1.351
+     - 0.319
+     - 33.8
      - 60
-     - 1.402
+     - 1.479
    * - openrcx
      - ff
      - 27
      - 1.001
-     - 1.342
-     - 0.303
-     - 33.3
+     - 1.341
+     - 0.299
+     - 32.6
      - 60
-     - 1.403
+     - 1.479
 
 The derated netlist halves C_SN, so the step doubles, but every row is still met with a wide
 margin there, and no 'tool:' row is needed for the hold bench.
 
-Note that a '0' written by a 9 ns wordline pulse sits at 0.19 V to 0.32 V, well above the 20 mV to
+Note that a '0' written by a 10 ns WWL_EN pulse sits at 0.18 V to 0.33 V, well above the 20 mV to
 61 mV that the cell study and the read column start from (design review, row H1).
 
 The step against a hand value
@@ -223,8 +231,7 @@ C_ov is WT's overlap on the SN side from the model, and C_WWL,SN is the extracte
 WWL0 and SN. C_SN is the extracted wiring on SN plus RT's whole gate and WT's SN-side junction and
 overlap, all from one operating-point run of the cell's two transistors at the hold bias after
 release. At that bias a '0' lies below the park level, so SN is WT's drain in the model's terms. The
-study compares r0c15 at tt, where the '0' step is the larger of the two levels, and fails beyond
-30 %.
+study compares r0c15, a held '0', at tt, and fails beyond 30 %.
 
 .. list-table::
    :header-rows: 1
@@ -241,19 +248,20 @@ study compares r0c15 at tt, where the '0' step is the larger of the two levels, 
      - 0.0330
      - 6.94
      - 15.4
-     - 16.3
-     - +5.5 %
+     - 15.0
+     - -2.6 %
    * - openrcx
      - 0.0434
      - 0.0330
      - 3.45
      - 31.0
-     - 33.1
-     - +6.7 %
+     - 31.9
+     - +2.9 %
 
-The wordline's wiring is 43 % of the coupling. The model's overlap alone gives 8.8 mV, 46 % below
-the measured step. A '1' steps less (14.7 mV at tt), because WT stays on and holds SN to WBL for
-most of the wordline's rise.
+The wordline's wiring is 43 % of the coupling. The model's overlap alone gives 8.8 mV, 41 % below
+the measured step. Through the block's own driver a '1' now steps a little more than a '0' at tt
+(16.9 mV against 15.0 mV), where with an ideal wordline source it stepped less. The comparison
+stays on the '0', for which the charge-sharing formula above was set up.
 
 Planted faults
 --------------
@@ -312,7 +320,9 @@ and the fingers' wiring couples 3.0 fF from WBL into SN, 17 % of a bitline swing
 crosses the threshold when WBL15 swings to row 15's data, 10 ns after release, at tt and at ss.
 ff keeps its '0' because its threshold sits at 1.00 V. ``signoff run signoff/gc_array.toml
 --only faults`` of Tue Dec 22 02:34 UTC 2026 caught both, the first by sn_step (187.4 mV at ff) and
-the second by retention (0.010 us at ss), in 131 s on 8 cores.
+the second by retention (0.010 us at ss), in 131 s on 8 cores. The whole signoff run of Tue Dec 22
+05:41 UTC 2026, with the drivers in the block, caught both again, with the periphery's
+isolated_well_removed, in 203 s.
 
 A wider WT adds junction and wiring capacitance to SN along with its overlap, so the step grows
 more slowly than the width. At tt it is 16 mV at 0.15 um, 133 mV at 2 um, 354 mV at 8 um and
@@ -323,6 +333,6 @@ Run time
 
 The spec check of the whole run made 46 hold runs: the three corners and 20 mismatch samples, each
 once at 27 C for the retention rows and once at the corner's temperature for the step and stress
-rows. tt at 27 C is run twice, since signoff keys runs by their ``at`` setting. Each run took 7 s
-to 12 s on one core, the post script about 0.3 s, and the 46 runs 77 s on 8 cores. Each raw file is
-17 MB.
+rows. tt at 27 C is run twice, since signoff keys runs by their ``at`` setting. With the whole
+block each run took 28 s to 47 s on one core (``make study`` of Tue Dec 22 05:31 UTC 2026), and the
+spec check 216 s on 8 cores (the signoff run of Tue Dec 22 05:41 UTC 2026). Each raw file is 37 MB.

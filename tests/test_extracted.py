@@ -66,3 +66,9 @@ def test_capacitance_of_a_net_without_capacitors_fails(net, other, message):
 def test_capacitance_with_a_garbled_value_fails():
     with pytest.raises(ExtractedError, match=r"^Cw3: value '1.3e-1x6' is not a plain number$"):
         capacitance(TILE.replace("1.3e-16", "1.3e-1x6"), "sn")
+
+
+def test_capacitance_names_nets_in_any_case():
+    text = "Cw1 rbl1 VSS 2e-15\nCw2 RBL1 wwl0 1e-15\n"
+    assert capacitance(text, "RBL1") == pytest.approx(3.0)
+    assert capacitance(text, "rbl1", "WWL0") == pytest.approx(1.0)

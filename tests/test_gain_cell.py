@@ -54,9 +54,9 @@ def test_matrix_holds_one_tile_per_bit(cell_params):
     matrix = gc_matrix(layout, cell_params)
     bits = cell_params.rows * cell_params.columns
     assert gate_sizes(matrix.cell) == sorted(gate_sizes(matrix.tile.cell) * bits)
-    text = netlist.gc_array(cell_params)
-    assert len(re.findall(r"^Xr\d+c\d+ .* gc_tile$", text, re.M)) == bits
-    assert set(matrix.ports) == set(netlist.array_ports(cell_params))
+    for text in (netlist.gc_matrix(cell_params), netlist.gc_array(cell_params)):
+        assert len(re.findall(r"^Xr\d+c\d+ .* gc_tile$", text, re.M)) == bits
+    assert set(matrix.ports) == set(netlist.matrix_ports(cell_params))
 
 
 def test_matrix_ports_lie_on_their_metal(cell_params):
@@ -218,7 +218,7 @@ def test_matrix_of_multi_finger_tiles_builds():
     bits = wide.rows * wide.columns
     assert gate_sizes(matrix.cell) == sorted(gate_sizes(matrix.tile.cell) * bits)
     assert len(gate_sizes(matrix.cell)) == bits * 9
-    assert set(matrix.ports) == set(netlist.array_ports(wide))
+    assert set(matrix.ports) == set(netlist.matrix_ports(wide))
     for port, (metal, pin) in matrix.ports.items():
         assert (db.Region(pin) - region(matrix.cell, metal)).is_empty(), port
 

@@ -132,6 +132,12 @@ def test_the_operating_point_biases_the_cell_at_its_hold_levels():
     assert "xrt RWL0 xr0c15_sn RBL15 VDD sg13_lv_pmos" in deck
 
 
+def test_the_operating_point_finds_rbl_in_a_netlist_of_lower_case_inner_nets():
+    lower = ARRAY.replace("RWL0", "rwl0").replace("RBL15", "rbl15").replace("WWL0", "wwl0")
+    deck = hold.operating_point(BENCH, CORNERS["tt"], "/kit/lib", lower, "r0c15", 0.3)
+    assert "vrbl rbl15 0 0" in deck and "vrwl RWL0 0 0" in deck
+
+
 def test_the_operating_point_needs_the_benchs_rails():
     with pytest.raises(StudyError):
         hold.operating_point("* hold\n.end\n", CORNERS["tt"], "/kit/lib", ARRAY, "r0c15", 0.3)

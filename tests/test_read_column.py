@@ -429,8 +429,8 @@ def test_missing_tile(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("Cw34 RWL2", "* Cw34 RWL2"), r"lines.spice: no capacitor on RWL2$"),
-    (lambda text: text.replace(" RBL7 ", " "), r"lines.spice: .subckt gc_array_16x16 lacks rbl7$"),
-    (lambda text: text.replace(" VSS ", " GND ", 1), r"lines.spice: .subckt gc_array_16x16 lacks vss$"),
+    (lambda text: text.replace(" RBL7 ", " "), r"lines.spice: .subckt gc_matrix_16x16 lacks rbl7$"),
+    (lambda text: text.replace(" VSS ", " GND ", 1), r"lines.spice: .subckt gc_matrix_16x16 lacks vss$"),
     (lambda text: text.replace("RBL0 VDD 2e-15", "RBL0 VDD 2x-15"), r"Cw65: value '2x-15' is not a plain number"),
 ])
 def test_unusable_array_for_the_lumped_column(tmp_path, edit, message):
@@ -442,7 +442,7 @@ def test_unusable_array_for_the_lumped_column(tmp_path, edit, message):
 
 def test_missing_array_for_the_lumped_column(tmp_path):
     with pytest.raises(StudyError, match="cannot read the extracted netlist"):
-        read_column.lumped_netlist(TILE, tmp_path / "gc_array_16x16.spice")
+        read_column.lumped_netlist(TILE, tmp_path / "gc_matrix_16x16.spice")
 
 
 # netlist and deck
@@ -467,14 +467,14 @@ def test_ratio_outside_range(tmp_path):
     (" VSS ", " VSS VNEG ", "has unexpected ports VNEG"),
 ])
 def test_unusable_netlist(tmp_path, old, new, message):
-    path = tmp_path / "gc_array_16x16.spice"
+    path = tmp_path / "gc_matrix_16x16.spice"
     path.write_text(read("array.spice").replace(old, new))
     with pytest.raises(StudyError, match=message):
         load_array(path, "extracted", 0.5)
 
 
 def instance_nets(deck):
-    match = re.search(r"^xarray ((?:.*\n\+ )*.*) gc_array_16x16$", deck, re.M)
+    match = re.search(r"^xarray ((?:.*\n\+ )*.*) gc_matrix_16x16$", deck, re.M)
     return match.group(1).replace("\n+ ", " ").split()
 
 
@@ -527,7 +527,7 @@ def test_run_gives_a_row(monkeypatch, tmp_path, array):
                                 tmp_path / ".spiceinit", array)
     assert found["t_rbl_ns"] is None
     assert (found["variant"], found["corner"], found["stored"], found["word"]) == ("extracted", "ss", "0", 0)
-    assert (tmp_path / "extracted_ss_stored0_word0" / "gc_array_16x16.spice").is_file()
+    assert (tmp_path / "extracted_ss_stored0_word0" / "gc_matrix_16x16.spice").is_file()
     assert (tmp_path / "extracted_ss_stored0_word0" / ".spiceinit").is_file()
 
 

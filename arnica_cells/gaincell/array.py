@@ -28,6 +28,9 @@ class Matrix:
     rows: int
     columns: int
     ports: dict            # port: (layer name, db.Box of its pin)
+    edge: db.Box = None    # outer edge of the substrate ring's pSD
+    rings: dict = None     # "VDD" and "VSS": outer box of each tie ring
+    ring_width: int = RING_WIDTH
 
 
 def tile_transform(tile, row, column):
@@ -68,7 +71,7 @@ def _ring(layout, cell, outer, width, contact_pitch, implant=None):
             cell.shapes(layer(layout, "Cont")).insert(box)
 
 
-def gc_matrix(layout, params, name="gc_array_16x16"):
+def gc_matrix(layout, params, name="gc_matrix_16x16"):
     """Draw the matrix of params.rows x params.columns tiles with its rings and pins."""
     rows, columns = params.rows, params.columns
     if rows < 2 or columns < 2 or rows % 2 or columns % 2:
@@ -129,4 +132,4 @@ def gc_matrix(layout, params, name="gc_array_16x16"):
     for port, (metal, pin) in ports.items():
         cell.shapes(layer(layout, f"{metal}.pin")).insert(pin)
         cell.shapes(layer(layout, f"{metal}.text")).insert(db.Text(port, db.Trans(pin.center())))
-    return Matrix(cell, tile, rows, columns, ports)
+    return Matrix(cell, tile, rows, columns, ports, edge, {"VDD": n_outer, "VSS": p_outer})

@@ -72,7 +72,7 @@ def load(path=DEFAULT):
 
 PERIPHERY = DEFAULT.parent / "periphery.toml"
 PERIPHERY_CELLS = {
-    "wwl_driver": ("input_p", "input_n", "shift_p", "latch_n", "out_p", "out_n"),
+    "wwl_driver": ("input_p", "input_n", "shift_p", "latch_n", "out_p", "out_n", "cap_n"),
     "rwl_driver": ("first_p", "first_n", "second_p", "second_n"),
     "wbl_driver": ("enable_p", "enable_n", "data_p", "data_n", "drive_p", "drive_n", "park_p", "park_n"),
     "rbl_sense": ("discharge_n", "sense_p", "sense_n", "buffer_p", "buffer_n", "out_p", "out_n"),

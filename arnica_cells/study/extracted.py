@@ -47,17 +47,20 @@ def _farads(name, value):
 
 
 def capacitance(text, net, other=None):
-    """All capacitance on net in fF, or only that between net and other.
+    """All capacitance on net in fF, or only that between net and other, net names in any case as in SPICE.
 
     A value that is not a plain number fails, and so does a net with no such capacitor.
     """
     total, count = 0.0, 0
+    wanted = net.lower(), other.lower() if other is not None else None
     for line in text.splitlines():
         match = CAPACITOR.match(line)
         if not match:
             continue
         name, first, second, value, _ = match.groups()
-        if first == second or net not in (first, second) or (other is not None and other not in (first, second)):
+        first, second = first.lower(), second.lower()
+        pair = (first, second)
+        if first == second or wanted[0] not in pair or (other is not None and wanted[1] not in pair):
             continue
         total += _farads(name, value) * 1e15
         count += 1

@@ -30,7 +30,7 @@ STEP_MAXIMUM_MV = 150.0
 RATING_V = 1.5
 
 HAND_CORNER = "tt"
-HAND_CELL = "r0c15"     # a '0', whose step is the larger
+HAND_CELL = "r0c15"     # a held '0'
 HAND_AGREEMENT = 0.30
 
 VARIANTS = ("extracted", "openrcx")
@@ -151,7 +151,7 @@ def operating_point(bench, corner, library, text, cell, sn_v):
     if not parameters or "vpark" not in parameters.group(0):
         raise StudyError("the bench has no .param line with vneg and vpark")
     row = cell.split("c")[0][1:]
-    rbl = read[3] if read[1] == f"RWL{row}" else read[1]
+    rbl = read[3] if read[1].lower() == f"rwl{row}" else read[1]
     lines = [f"* hold step: {cell}'s transistors at the hold bias",
              f".lib {library} {corner.library}", f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}",
              parameters.group(0), ".csparam swing_v={vdd - vneg} park_v={vpark}", "",

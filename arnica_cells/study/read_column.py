@@ -1,4 +1,4 @@
-"""Read of column 0 on the extracted gc_array_16x16: RBL time, clamp and RT stress over the corners."""
+"""Read of column 0 on the extracted gc_matrix_16x16: RBL time, clamp and RT stress over the corners."""
 
 import csv
 import math
@@ -11,11 +11,11 @@ from arnica_cells.study import cell, extracted, ngspice
 from arnica_cells.study.ngspice import CORNERS, MISS, StudyError
 
 DECK = Path(__file__).with_name("read_column.sp")
-NETLIST = Path("build/extracted/gc_array_16x16.spice")
+NETLIST = Path("build/extracted/gc_matrix_16x16.spice")
 TILE_NETLIST = cell.NETLIST
 TIMEOUT_SECONDS = 600
 
-ARRAY = "gc_array_16x16"
+ARRAY = "gc_matrix_16x16"
 SIZE = 16
 WORDS = (0, 15)
 STORAGE_NODES = r"xr\d+c\d+_sn"
@@ -114,7 +114,7 @@ def wiring(text, nets):
 
 
 def lumped_netlist(tile_path, array_path):
-    """A flat gc_array_16x16 of tiles without their wiring, and each net's extracted wiring as one capacitor.
+    """A flat gc_matrix_16x16 of tiles without their wiring, and each net's extracted wiring as one capacitor.
 
     Every storage node gets the tile's whole wiring on sn, to VDD. Every word and bit line gets its
     whole wiring in the array, to ground. Returns the text and the totals in fF by net.

@@ -1,4 +1,4 @@
-* Read column 0 of the extracted gc_array_16x16: write, park, discharge, then one RWL pulse
+* Read column 0 of the extracted gc_matrix_16x16: write, park, discharge, then one RWL pulse
 .param vdd=1.2 stored=0
 .param vneg={vdd-1.40} edge=50p
 .param t_data=3.05n t_write=3.5n t_release=5.5n t_park=6.55n t_sense=7.5n t_read=8n pulse=20n
@@ -7,7 +7,7 @@
 .csparam lift_to={t_read+edge+100p}
 .lib cornerMOSlv.lib mos_tt
 .temp 27
-.include gc_array_16x16.spice
+.include gc_matrix_16x16.spice
 
 vdd vdd 0 {vdd}
 
@@ -42,7 +42,7 @@ xdis15 rbl15 rbl_dis 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 vrwl rwl_read 0 pwl(0 0 {t_read} 0 {t_read+edge} {vdd} {t_read+pulse} {vdd} {t_read+pulse+edge} 0)
 
 * array with the selected word's RWL on rwl_read and its storage node on sn_read
-xarray <ports> gc_array_16x16
+xarray <ports> gc_matrix_16x16
 
 .control
 set num_threads=1

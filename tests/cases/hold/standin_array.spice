@@ -11,10 +11,12 @@ vdrop s d {drop}
 vsn sn vss pwl(0 {before} {trel} {before} {trel + 1n} {after} {tfinal} {final})
 .ends node
 
-.subckt gc_array_16x16 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
-+ WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1
-+ RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS
+.subckt gc_array_16x16 VDD VSS VNEG WWL_EN0 WWL_EN1 WWL_EN2 WWL_EN3 WWL_EN4 WWL_EN5 WWL_EN6 WWL_EN7
++ WWL_EN8 WWL_EN9 WWL_EN10 WWL_EN11 WWL_EN12 WWL_EN13 WWL_EN14 WWL_EN15 RWL_EN0 RWL_EN1 RWL_EN2
++ RWL_EN3 RWL_EN4 RWL_EN5 RWL_EN6 RWL_EN7 RWL_EN8 RWL_EN9 RWL_EN10 RWL_EN11 RWL_EN12 RWL_EN13
++ RWL_EN14 RWL_EN15 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14
++ DIN15 WE RBL_DIS DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12
++ DOUT13 DOUT14 DOUT15 VPARK
 xr0c0 VSS node before={r0c0_before} after={r0c0_after} final={r0c0_final} trel={t0} tfinal={r0c0_tfinal}
 xr0c15 VSS node before={r0c15_before} after={r0c15_after} final={r0c15_final} trel={t0} tfinal={r0c15_tfinal}
 xr15c0 VSS node before={r15c0_before} after={r15c0_after} final={r15c0_final} trel={t15} tfinal={r15c0_tfinal}

@@ -10,6 +10,7 @@ shift_p = {w = 2.0, l = 0.13, fingers = 2}
 latch_n = {w = 0.3, l = 0.5, fingers = 1}
 out_p = {w = 1.0, l = 0.13, fingers = 1}
 out_n = {w = 1.0, l = 0.13, fingers = 1}
+cap_n = {w = 2.0, l = 1.0, fingers = 2}
 
 # Two-stage buffer from RWL_EN to RWL
 [rwl_driver

@@ -1,5 +1,5 @@
-* gc_array_16x16, extracted by Magic, cut down to column 0
-.subckt gc_array_16x16 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VSS VDD
+* gc_matrix_16x16, extracted by Magic, cut down to column 0
+.subckt gc_matrix_16x16 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VSS VDD
 X0 WBL0 WWL0 xr0c0_sn VDD sg13_lv_pmos ad=55.5f pd=0.74u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
 X1 RWL0 xr0c0_sn RBL0 VDD sg13_lv_pmos ad=76f pd=0.78u as=0.136p ps=1.48u w=0.4u l=4u pre_layout=0
 X2 WBL0 WWL1 xr1c0_sn VDD sg13_lv_pmos ad=55.5f pd=0.74u as=0.1005p ps=1.34u w=0.15u l=0.13u pre_layout=0
@@ -81,4 +81,4 @@ Cw45 VDD xr15c0_sn 6.8e-16
 Cw46 RBL0 xr15c0_sn 5e-17
 Cw47 xr15c0_sn VSS 2e-17
 Cw48 RBL0 VDD 9.2085e-16
-.ends gc_array_16x16
+.ends gc_matrix_16x16

@@ -1,5 +1,5 @@
-* gc_array_16x16 wiring on every line, no devices, for the lumped column tests
-.subckt gc_array_16x16 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VSS VDD
+* gc_matrix_16x16 wiring on every line, no devices, for the lumped column tests
+.subckt gc_matrix_16x16 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VSS VDD
 Cw0 RBL0 VSS 1e-14
 Cw1 RBL1 VSS 1e-14
 Cw2 RBL2 VSS 1e-14
@@ -68,4 +68,4 @@ Cw64 RBL0 RBL1 1e-15
 Cw65 RBL0 VDD 2e-15
 Cw66 WBL0 RBL0 5e-16
 Cw67 RWL3 xr3c0_sn 3e-17
-.ends gc_array_16x16
+.ends gc_matrix_16x16

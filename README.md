@@ -41,10 +41,12 @@ signoff/pending, one row each with its reason, and CI prints that list after eve
 
 ## Study
 
-`make study` extracts gc_tile and gc_array_16x16 with `signoff extract` and runs the cell study,
-the read-column check and the hold bench on the extracted netlists, once as extracted and once
-with the storage-node capacitor priced by the kit's OpenRCX tables (doc/gc_cell_study.rst,
-doc/gc_hold.rst). It takes under two minutes on 8 cores, and CI runs it after the build.
+`make study` extracts gc_tile, gc_matrix_16x16, rbl_sense and gc_array_16x16 with `signoff extract`
+and runs the cell study, the read-column check and the hold bench on the extracted netlists, once
+as extracted and once with the storage-node capacitor priced by the kit's OpenRCX tables
+(doc/gc_cell_study.rst, doc/gc_hold.rst). It then runs the periphery's directed check on the
+extracted block, which writes and reads back words 0 and 15 through the block's own drivers and
+sense path at each corner (Periphery, section Directed check). CI runs it after the build.
 
 ## Layout
 
@@ -52,11 +54,11 @@ doc/gc_hold.rst). It takes under two minutes on 8 cores, and CI runs it after th
 |---|---|
 | arnica_cells/tech.py | layers and the rule values the generators use |
 | arnica_cells/devices.py | MOS generator: fingers, shared diffusion, contacts, implant, well and tie |
-| arnica_cells/gaincell/ | gain-cell tile and the cell matrix of gc_array_16x16 |
+| arnica_cells/gaincell/ | gain-cell tile, the cell matrix, the periphery cells and the assembled gc_array_16x16 |
 | arnica_cells/netlist.py | schematic netlists, written apart from the layout code |
-| arnica_cells/study/ | capacitor estimate, cell study, read-column check and hold runs on extracted netlists |
+| arnica_cells/study/ | capacitor estimate, cell study, read-column check, hold runs and the periphery check on extracted netlists |
 | benches/ | signoff's testbenches and their post scripts |
-| cells/ | hand-written leaf subcircuits and the gain-cell parameter set |
+| cells/ | hand-written leaf subcircuits, the gain-cell parameter set and the periphery's device sizes |
 | doc/ | design notes and the design-review table |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, with their own inputs in tests/cases and planted faults in tests/faults |
