@@ -34,7 +34,7 @@ study: $(VIEWS)
 	$(PY) -m arnica_cells.study.read_column --openrcx-ratio $$(cat build/study/openrcx_ratio) \
 		--cell-results build/study/cell/results.csv
 	$(PY) -m arnica_cells.study.hold --openrcx-ratio $$(cat build/study/openrcx_ratio)
-	$(PY) -m arnica_cells.study.periphery --read-column-results build/study/read_column/results.csv
+	$(PY) -m arnica_cells.study.periphery
 
 clean:
 	rm -rf build

@@ -6,7 +6,6 @@ signoff configurations FOLDER/CELL.toml and FOLDER/CELL_abut.toml (for drc only)
 is being drawn.
 """
 
-import importlib
 import sys
 import time
 from pathlib import Path
@@ -16,12 +15,12 @@ import klayout.db as db
 from . import netlist
 from .gaincell import params as gain_params
 from .gaincell.block import gc_array
-from .gaincell.periphery import column_frame, row_frame
+from .gaincell.periphery import column_frame, rbl_sense, row_frame, rwl_driver, wbl_driver, wwl_driver
 from .gaincell.tile import gc_tile
 from .tech import DBU_UM
 
-ROW_CELLS = ("wwl_driver", "rwl_driver")
-COLUMN_CELLS = ("wbl_driver", "rbl_sense")
+ROW_CELLS = {"wwl_driver": wwl_driver, "rwl_driver": rwl_driver}
+COLUMN_CELLS = {"wbl_driver": wbl_driver, "rbl_sense": rbl_sense}
 
 
 def new_layout():
@@ -39,10 +38,10 @@ def write(cell, path):
 
 
 def periphery_cell(layout, name, tile, devices):
-    """Draw one periphery cell from its module arnica_cells/gaincell/periphery/NAME.py."""
-    module = importlib.import_module(f".gaincell.periphery.{name}", __package__)
-    frame = row_frame(tile) if name in ROW_CELLS else column_frame(tile)
-    return module.draw(layout, devices[name], frame)
+    """Draw one periphery cell in its frame."""
+    if name in ROW_CELLS:
+        return ROW_CELLS[name].draw(layout, devices[name], row_frame(tile))
+    return COLUMN_CELLS[name].draw(layout, devices[name], column_frame(tile))
 
 
 def abutment(layout, name, drawn):
@@ -98,7 +97,7 @@ def main(argv=None):
     block = gc_array(layout, cell_params, gain_params.load_periphery())
     write(block.cell, out / "gds" / "gc_array_16x16.gds")
     write(block.matrix.cell, out / "gds" / "gc_matrix_16x16.gds")
-    for name in ROW_CELLS + COLUMN_CELLS:
+    for name in {**ROW_CELLS, **COLUMN_CELLS}:
         write(layout.cell(name), out / "gds" / f"{name}.gds")
     array_seconds = time.perf_counter() - start
 
@@ -110,6 +109,7 @@ def main(argv=None):
         size = cell.dbbox()
         print(f"{cell.name} {size.width():.2f} x {size.height():.2f} um, {size.area() / bits:.2f} um2 per bit")
     print(f"gc_array_16x16 and its cells drawn in {array_seconds:.2f} s")
+
 
 if __name__ == "__main__":
     main()
