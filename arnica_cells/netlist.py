@@ -40,7 +40,7 @@ def gc_tile(cell_params):
     return leaf("gc_tile", values)
 
 
-PERIPHERY_CELLS = ("wwl_driver", "rwl_driver", "wbl_driver", "rbl_sense")
+PERIPHERY_CELLS = tuple(gain_params.PERIPHERY_CELLS)
 
 
 def matrix_ports(cell_params):
@@ -72,7 +72,8 @@ def gc_matrix(cell_params, name="gc_matrix_16x16"):
 
 def gc_array(cell_params, name="gc_array_16x16", periphery=gain_params.PERIPHERY):
     """The block: the matrix with a wordline driver pair on each row and a write driver and sense path
-    on each column. The tiles are instances of the block itself, so their nets keep short names."""
+    on each column. The tiles are placed in the block directly, not through the matrix, so that their
+    inner nets keep the flat names that the benches probe (xr0c0_sn)."""
     rows, columns = cell_params.rows, cell_params.columns
     lines = [f"* {name}: {rows} x {columns} gain cells with their drivers and sense path, written by "
              "arnica_cells/netlist.py", gc_tile(cell_params).rstrip(), ""]

@@ -65,17 +65,20 @@ lives.
      - A late write wordline writes the park level into the cell.
      - serious
      - The sequencer releases WWL_EN half a cycle before WE falls.
-     - Open: the sequencer is not written yet.
+     - The hold bench and the periphery's directed check drive the block this way through its own
+       drivers. Open: the sequencer is not written yet.
    * - 8
      - Access has no edge on reads of '1'.
      - moderate
      - Access is measured on reads of '0' only.
-     - Open: the pattern bench is not built yet.
+     - The periphery's directed check times reads of '0' only, and counts a read of '0' that never
+       trips as an error (tests/test_periphery_check.py). Open: the pattern bench is not built yet.
    * - 9
      - The pattern never builds an all-zero column, so the read clamp seen in CI is too easy.
      - moderate
      - Rows 1 to 14 are written to '0' before the counted cycles.
-     - Open: the pattern bench is not built yet.
+     - The periphery's directed check writes rows 1 to 14 to '0' first and takes the clamp from
+       all-zero columns only. Open: the pattern bench is not built yet.
    * - 10
      - Retention as defined overstates how long a word can be read.
      - moderate

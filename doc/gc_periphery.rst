@@ -104,8 +104,9 @@ Layout
 ------
 
 Every cell keeps its shapes inside its frame. Shapes that stop short of an edge keep half the
-widest space of their layer from it, so that a cell abuts its own mirror image, and each generator
-is checked with three frames placed as the array places them (plain, mirrored, plain).
+widest space of their layer from it, so that a cell abuts its own mirror image. Each generator was
+run through the kit's DRC decks, while it was drawn, with three frames placed as the array places
+them (plain, mirrored, plain), and the block's own DRC covers the abutment in every signoff run.
 
 The row cells carry their supplies on vertical Metal2 strips that join from row to row, and the
 column cells on horizontal Metal1 rails that join from column to column. WWL and RWL leave the row
@@ -128,7 +129,7 @@ for it are nmosi.b (1.24 um of nBuLay around every Activ in the well, which fixe
 finger there at 1.025 um in the 3.6 um row), nmosi.c, nmosi.d and NBL.a to NBL.f.
 
 Magic's extraction for this kit reads the nBuLay as its deep n-well and makes the p-well over it a
-node of its own, so LVS finds the five NMOS with VNEG as their bulk and XNI with VSS. A copy of the
+node of its own, so LVS finds the NMOS there with VNEG as their bulk and XNI with VSS. A copy of the
 layout without the nBuLay fails LVS with VSS and VNEG shorted, which is the planted fault
 isolated_well_removed that every ``signoff run`` checks.
 
