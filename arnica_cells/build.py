@@ -14,13 +14,9 @@ import klayout.db as db
 
 from . import netlist
 from .gaincell import params as gain_params
-from .gaincell.block import gc_array
-from .gaincell.periphery import column_frame, rbl_sense, row_frame, rwl_driver, wbl_driver, wwl_driver
+from .gaincell.block import COLUMN_CELLS, ROW_CELLS, gc_array, periphery_cell
 from .gaincell.tile import gc_tile
 from .tech import DBU_UM
-
-ROW_CELLS = {"wwl_driver": wwl_driver, "rwl_driver": rwl_driver}
-COLUMN_CELLS = {"wbl_driver": wbl_driver, "rbl_sense": rbl_sense}
 
 
 def new_layout():
@@ -35,13 +31,6 @@ def write(cell, path):
     options.format = "GDS2"
     options.select_cell(cell.cell_index())
     cell.layout().write(str(path), options)
-
-
-def periphery_cell(layout, name, tile, devices):
-    """Draw one periphery cell in its frame."""
-    if name in ROW_CELLS:
-        return ROW_CELLS[name].draw(layout, devices[name], row_frame(tile))
-    return COLUMN_CELLS[name].draw(layout, devices[name], column_frame(tile))
 
 
 def abutment(layout, name, drawn):

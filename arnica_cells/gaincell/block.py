@@ -16,6 +16,9 @@ from .array import PIN_LENGTH, gc_matrix
 from .periphery import TRACK, column_frame, row_frame
 from .periphery import rbl_sense, rwl_driver, wbl_driver, wwl_driver
 
+ROW_CELLS = {"wwl_driver": wwl_driver, "rwl_driver": rwl_driver}
+COLUMN_CELLS = {"wbl_driver": wbl_driver, "rbl_sense": rbl_sense}
+
 ROW_GAP = 2500      # matrix's substrate ring to the row drivers, and between the two row drivers
 COLUMN_GAP = 1000   # end of the matrix's bitline stubs to the column cells
 RAIL_REACH = 1000   # strips and rails beyond the last one they meet
@@ -34,20 +37,25 @@ def _box(cell, name, box):
     return box
 
 
+def periphery_cell(layout, name, tile, devices):
+    """Draw one periphery cell in its frame."""
+    if name in ROW_CELLS:
+        return ROW_CELLS[name].draw(layout, devices[name], row_frame(tile))
+    return COLUMN_CELLS[name].draw(layout, devices[name], column_frame(tile))
+
+
 def gc_array(layout, params, devices, name="gc_array_16x16"):
     """Draw the block from the gain-cell parameters and the periphery's device sizes."""
     matrix = gc_matrix(layout, params)
     tile, rows, columns = matrix.tile, params.rows, params.columns
     rows_frame, columns_frame = row_frame(tile), column_frame(tile)
-    cells = {"wwl_driver": wwl_driver.draw(layout, devices["wwl_driver"], rows_frame),
-             "rwl_driver": rwl_driver.draw(layout, devices["rwl_driver"], rows_frame),
-             "wbl_driver": wbl_driver.draw(layout, devices["wbl_driver"], columns_frame),
-             "rbl_sense": rbl_sense.draw(layout, devices["rbl_sense"], columns_frame)}
+    cells = {cell_name: periphery_cell(layout, cell_name, tile, devices)
+             for cell_name in {**ROW_CELLS, **COLUMN_CELLS}}
     for cell_name, drawn in cells.items():
-        if cell_name in ("wwl_driver", "rwl_driver") and drawn.height != tile.height:
+        if cell_name in ROW_CELLS and drawn.height != tile.height:
             raise DrawError(f"{cell_name} is {drawn.height} nm high, the tile {tile.height} nm: "
                             "a row cell is one tile high")
-        if cell_name in ("wbl_driver", "rbl_sense") and drawn.width != tile.width:
+        if cell_name in COLUMN_CELLS and drawn.width != tile.width:
             raise DrawError(f"{cell_name} is {drawn.width} nm wide, the tile {tile.width} nm: "
                             "a column cell is one tile wide")
 
