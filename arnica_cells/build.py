@@ -83,10 +83,10 @@ def main(argv=None):
 
     start = time.perf_counter()
     layout = new_layout()
-    block = gc_array(layout, cell_params, gain_params.load_periphery())
+    block = gc_array(layout, cell_params, gain_params.load_periphery(), gain_params.load_park())
     write(block.cell, out / "gds" / "gc_array_16x16.gds")
     write(block.matrix.cell, out / "gds" / "gc_matrix_16x16.gds")
-    for name in {**ROW_CELLS, **COLUMN_CELLS}:
+    for name in (*ROW_CELLS, *COLUMN_CELLS, "park_gen"):
         write(layout.cell(name), out / "gds" / f"{name}.gds")
     array_seconds = time.perf_counter() - start
 

@@ -1,10 +1,10 @@
-"""MOS generators for sg13_lv_pmos and sg13_lv_nmos, drawn from the rules in tech.py."""
+"""Generators for sg13_lv_pmos, sg13_lv_nmos and the rppd resistor, drawn from the rules in tech.py."""
 
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import LAYERS, rule, snap, up
+from .tech import GRID, LAYERS, rule, snap, up
 
 KINDS = ("pmos", "nmos")
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
@@ -245,3 +245,83 @@ def _tie(kind, body, gate_span, psd, metal1, poly, side):
         band = band.enlarged(up((rule("M1.d") // band.height() - band.width()) // 2 + 5), 0)
     shapes["Metal1"] = [band]
     return strip, band, shapes
+
+
+HEAD = rule("Rppd.c") + rule("Cnt.a") + rule("Cnt.d")   # 430 nm of poly past each end of the body
+
+
+@dataclass
+class Rppd:
+    """A drawn rppd unit, in the cell's own nm.
+
+    The body is the GatPoly under SalBlock and spans x from 0 to w and y from 0 to l. Head "A"
+    lies below it and head "B" above it.
+    """
+
+    cell: db.Cell
+    w: int
+    l: int
+    heads: dict        # "A", "B": db.Box of the head's Metal1
+    body: db.Box
+    poly: db.Box
+    bbox: db.Box
+
+
+def rppd(layout, w, l):
+    """Draw one sg13g2 rppd unit and return an Rppd.
+
+    w and l are in um. l is the SalBlock length along the body, that is the unsalicided poly
+    between the two silicided heads. This is the l of the kit's model (subckt rppd, leff = l for
+    b = 0). The model adds the heads by itself, as a contact resistance set by w and an area term
+    with lhead = 0.86 um, which matches the two 0.43 um heads drawn here (rule Rppd.c, one Cont and
+    rule Cnt.d each). Magic extracts the resistor from GatPoly AND pSD AND SalBlock AND EXTBlock and
+    reports w as the poly width and l as the length of that overlap, so the extracted w and l
+    equal the schematic's.
+
+    Each head has one row of contacts at rule Rppd.c from the SalBlock edge (a minimum and a
+    maximum), under a Metal1 strip as wide as the body. pSD and EXTBlock enclose the whole poly by
+    rules Rppd.b and Rppd.d, and SalBlock passes the poly sides by rule Sal.c. Units placed side by
+    side at the poly space of rule Gat.b merge their pSD, EXTBlock and SalBlock.
+    """
+    for key, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DrawError(f"{key} = {value!r}: give the size as a number of um")
+    try:
+        w_nm, l_nm = snap(w), snap(l)
+    except (ValueError, OverflowError) as error:
+        raise DrawError(f"w = {w}, l = {l}: {error}") from None
+    if w_nm < rule("Rppd.a"):
+        raise DrawError(f"w = {w} um is narrower than the {rule('Rppd.a') / 1000} um rppd body of rule Rppd.a")
+    if l_nm < rule("Rppd.e"):
+        raise DrawError(f"l = {l} um is shorter than the {rule('Rppd.e') / 1000} um SalBlock length of rule Rppd.e")
+
+    size, space, inset, endcap = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.d"), rule("M1.c1")
+    poly = db.Box(0, -HEAD, w_nm, l_nm + HEAD)
+    body = db.Box(0, 0, w_nm, l_nm)
+
+    count = max(1, (w_nm - 2 * inset + space) // (size + space))
+    span = count * size + (count - 1) * space
+    first = (w_nm - span) // 2 // GRID * GRID
+    rows = {"A": -rule("Rppd.c") - size, "B": l_nm + rule("Rppd.c")}
+    contacts = [db.Box(first + n * (size + space), y, first + n * (size + space) + size, y + size)
+                for y in rows.values() for n in range(count)]
+    heads = {name: db.Box(0, y - endcap, w_nm, y + size + endcap) for name, y in rows.items()}
+
+    implant = poly.enlarged(rule("Rppd.b"), rule("Rppd.b"))
+    block = poly.enlarged(rule("Rppd.d"), rule("Rppd.d"))
+    salicide = body.enlarged(rule("Sal.c"), 0)
+    bbox = implant + block + salicide
+
+    name = f"rppd_w{um_name(w_nm)}_l{um_name(l_nm)}"
+    existing = layout.cell(name)
+    result = Rppd(existing or layout.create_cell(name), w_nm, l_nm, heads, body, poly, bbox)
+    if existing:
+        return result
+
+    cell = result.cell
+    shapes = {"GatPoly": [poly], "pSD": [implant], "EXTBlock": [block], "SalBlock": [salicide],
+              "Cont": contacts, "Metal1": list(heads.values())}
+    for layer_name, boxes in shapes.items():
+        for box in boxes:
+            cell.shapes(layer(layout, layer_name)).insert(box)
+    return result

@@ -16,6 +16,8 @@ LAYERS = {
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
@@ -73,6 +75,16 @@ RULES = {
     "pSD.j": 300,   # pSD space to an NFET gate
     "pSD.k": 250000,  # pSD area, nm2
     "pSD.l": 250000,  # pSD enclosed area, nm2
+    # EXTBlock (the deck reports these as EXTB.a to EXTB.c)
+    "EXTB.a": 310,  # EXTBlock width
+    "EXTB.b": 310,  # EXTBlock space or notch
+    "EXTB.c": 310,  # EXTBlock space to pSD
+    # SalBlock
+    "Sal.a": 420,   # SalBlock width
+    "Sal.b": 420,   # SalBlock space or notch
+    "Sal.c": 200,   # SalBlock extension over Activ or GatPoly
+    "Sal.d": 200,   # SalBlock space to unrelated Activ or GatPoly
+    "Sal.e": 200,   # SalBlock space to Cont
     # 5.14 Cont
     "Cnt.a": 160,   # Cont width, exact
     "Cnt.b": 180,   # Cont space
@@ -98,6 +110,12 @@ RULES = {
     "V1.b": 220,    # Via1 space, and Vn.b of Via2..4
     "Mn.c": 5,      # Metal(n) enclosure of Via(n-1), and Vn.c
     "Vn.c1": 50,    # Metal(n) end-cap enclosure of Via(n), and of Via1 by Metal1 (V1.c1)
+    # Rppd, the unsalicided p+ poly resistor (body = GatPoly AND pSD AND SalBlock)
+    "Rppd.a": 500,  # body width
+    "Rppd.b": 180,  # pSD enclosure of the body, also pSD.n
+    "Rppd.c": 200,  # SalBlock space to a head Cont, exact
+    "Rppd.d": 180,  # EXTBlock enclosure of the resistor's GatPoly, heads included
+    "Rppd.e": 500,  # SalBlock length, so the shortest body
     # Slits
     "Slt.c": 30000,  # Metal1..5 width without a slit, at most
     # 7.2 Latch-up

@@ -1,6 +1,6 @@
 * hold: retention and storage-node step of the corner cells of gc_array_16x16, write bitlines parked
 
-.param vneg={vdd - 1.40} vpark={0.5 * vdd}
+.param vneg={vdd - 1.40}
 .param tedge=0.2n window=60u
 
 * Row 0 is written in the cycle from 10 ns and row 15 in the cycle from 30 ns, through the block's
@@ -15,7 +15,9 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvneg vneg 0 {vneg}
-vvpark vpark 0 {vpark}
+
+* the block's own park generator, on from the start
+vpark_en park_en 0 {vdd}
 
 * written rows: r0c0 '1', r0c15 '0', r15c0 '0', r15c15 '1'; the other bits of both rows '0'
 vwwl_en0 wwl_en0 0 pwl(0 0 10n 0 {10n + tedge} {vdd} {t0} {vdd} {t0 + tedge} 0)
@@ -74,7 +76,7 @@ vrbl_dis rbl_dis 0 {vdd}
 xdut vdd vss vneg wwl_en0 wwl_en1 wwl_en2 wwl_en3 wwl_en4 wwl_en5 wwl_en6 wwl_en7 wwl_en8 wwl_en9
 + wwl_en10 wwl_en11 wwl_en12 wwl_en13 wwl_en14 wwl_en15 rwl_en0 rwl_en1 rwl_en2 rwl_en3 rwl_en4
 + rwl_en5 rwl_en6 rwl_en7 rwl_en8 rwl_en9 rwl_en10 rwl_en11 rwl_en12 rwl_en13 rwl_en14 rwl_en15 din0
-+ din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we rbl_dis dout0
++ din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we rbl_dis park_en dout0
 + dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vpark gc_array_16x16
 

@@ -12,6 +12,9 @@ import numpy as np
 from spicelib import RawRead
 
 LV_MODELS = {"sg13_lv_pmos", "sg13_lv_nmos"}
+# Kit resistors that the lv MOS rating does not cover. They are passed over by name; any other
+# unknown subcircuit still stops the check.
+RESISTORS = {"rppd"}
 TERMINALS = ("d", "g", "s", "b")
 GROUND = {"0", "gnd"}
 TOKEN = re.compile(r"(?:\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s{'\"])+")
@@ -139,6 +142,8 @@ def parse(path):
             name = prefix + instance.name
             if instance.target in LV_MODELS:
                 devices.append(Device(name, instance.target, nodes))
+                continue
+            if instance.target in RESISTORS:
                 continue
             if instance.target not in subcircuits:
                 raise StressError(f"{instance.where}: {instance.target} is neither an lv model nor a .subckt of the deck")

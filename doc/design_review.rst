@@ -47,8 +47,14 @@ lives.
    * - 4
      - The park-level budget has no margin for the spread of a 30-sample estimate.
      - serious
-     - 2 mV mean, 3 mV sigma, 8 um2 pair devices, 5 um2 string units, gain of 80.
-     - Open: the park generator is not built yet.
+     - 2 mV mean, 3 mV sigma, 8 um2 pair devices, 5 um2 string units, gain of 80. The park
+       generator has 16 um2 pair devices, 20 um2 mirror devices and 10 um2 units. Its gain is 29
+       to 40, and three attempts with the 5-transistor follower reached about 50, so that part of
+       the budget is not met. The mean stays within 2 mV at every signed-off corner because the
+       Vds imbalance is far below the 0.2 V assumed (Park generator, section Open-loop gain).
+     - Done: park_error (5.17 mV worst at ff, limit 15 mV) in ``signoff run``, and the study's
+       comparison of mean and sigma with their hand values (Park generator, section Hand
+       comparison). Not met: the gain of 80, which no row of the specification asks for.
    * - 5
      - A wider write transistor can't fail retention through leakage alone.
      - serious

@@ -7,8 +7,9 @@ The bench
 benches/hold.sp writes the four corner cells of gc_array_16x16 through the block's own write
 wordline and write bitline drivers, releases their write wordlines, parks every write bitline and
 watches each storage node for 60 us. It drives only the block's pins: WWL_EN, WE and DIN, with
-every RWL_EN low and RBL_DIS high. VNEG is VDD - 1.40 V and VPARK is VDD/2, from sources of the
-bench until the park generator is placed. The rest of each row and column is written '0'.
+every RWL_EN low and RBL_DIS high, and PARK_EN high from the start, so the block's own park
+generator sets VPARK (Park generator). VNEG is VDD - 1.40 V from a source of the bench. The rest
+of each row and column is written '0'.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +66,8 @@ node fails both rows.
 Results
 -------
 
-``signoff run signoff/gc_array.toml`` of Tue Dec 22 05:41 UTC 2026 met every hold row on Magic's
-netlist of the whole block. Retention is taken at 27 C at each corner, and the step and stress at
+``signoff run signoff/gc_array.toml`` of Tue Dec 22 18:17 UTC 2026 met every hold row on Magic's
+netlist of the whole block, with the park generator inside. Retention is taken at 27 C at each corner, and the step and stress at
 each corner's own temperature.
 
 .. list-table::
@@ -95,7 +96,7 @@ each corner's own temperature.
    * - sn_step_mc
      - at most 150 mV
      - 18.2 mV
-     - tt, sample 12
+     - tt, sample 16
    * - hold_stress
      - at most 1.5 V
      - 1.482 V
@@ -108,8 +109,8 @@ wordline driver). With the wordlines driven by ideal sources it was WT of r0c0 a
 
 ``make study`` runs the same bench through ``python -m arnica_cells.study.hold`` on the extracted
 block and on the block with every SN-to-VDD capacitor scaled to its OpenRCX value (ratio 0.4218,
-Gain-cell study, section The capacitor). The figures below are from its run of Tue Dec 22 05:31
-UTC 2026.
+Gain-cell study, section The capacitor). The figures below are from its run of Tue Dec 22 18:38
+UTC 2026, with the park generator in the block.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +139,7 @@ UTC 2026.
      - 0.642
      - 1.095
      - 0.256
-     - 15.2
+     - 15.1
      - 60
      - 1.477
    * - extracted
@@ -192,7 +193,7 @@ UTC 2026.
      - 0.722
      - 1.112
      - 0.184
-     - 31.4
+     - 31.5
      - 60
      - 1.481
    * - openrcx

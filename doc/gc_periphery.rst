@@ -28,8 +28,9 @@ is signed off on its own (drc, lvs and pex) as well as inside gc_array_16x16.
      - 1.825 x 13.415
      - discharge NMOS on RBL, sense inverter with a weak long PMOS, two buffer inverters to DOUT
    * - gc_array_16x16
-     - 69.15 x 87.45
-     - the matrix (gc_matrix_16x16) and 16 of each cell above, 23.6 um2 per bit
+     - 69.15 x 114.97
+     - the matrix (gc_matrix_16x16), 16 of each cell above and the park generator (park_gen),
+       31.05 um2 per bit
 
 The schematics are hand-written subcircuits in cells/, with their sizes in cells/periphery.toml.
 Both the netlist writer and the layout generators read that file, so a change of size reaches the
@@ -88,8 +89,7 @@ Write bitline driver
 
 While WE is high, a tristate inverter drives DIN onto WBL through the series pairs XPT1-XPT2
 (1.0/0.13 um) and XNT2-XNT1 (0.6/0.13 um). While WE is low it is off, and a transmission gate
-(0.6/0.13 um each) parks WBL at VPARK. VPARK is an input of the block until the park generator is
-placed.
+(0.6/0.13 um each) parks WBL at VPARK, which the block's park generator drives (Park generator).
 
 Sense path
 ~~~~~~~~~~
@@ -163,6 +163,9 @@ WE, VPARK and RBL_DIS run along their rows of column cells and are pinned at the
    * - WE, VPARK, RBL_DIS
      - Metal3
      - left end of their lines
+   * - PARK_EN
+     - Metal3
+     - left edge, at the end of the line from park_gen
 
 Directed check
 --------------
@@ -171,7 +174,8 @@ Directed check
 signoff/gc_array.toml gc_array_16x16`` writes, at tt, ss and ff, from its pins only. The cycle is
 20 ns. Its first half is the discharge phase, with RBL_DIS high and a write's WWL_EN high, and its
 second half the sense phase, with a read's RWL_EN high. WE and DIN change only at a cycle's start.
-Every edge takes 0.1 ns, VNEG is VDD - 1.40 V and VPARK is VDD/2.
+Every edge takes 0.1 ns and VNEG is VDD - 1.40 V. PARK_EN is high from the start, so VPARK comes
+from the block's park generator.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +209,8 @@ column. A bit counts as an error when DOUT, 0.2 ns before the end of the sense p
 from a DC sweep of RBL on the extracted rbl_sense, and is RBL where DOUT crosses VDD/2. The stress
 is benches/stress.py's figure over every device of the run.
 
-The figures below come from the run of Tue Dec 22 05:33 UTC 2026, started as ``make study`` starts
-it, on the extraction of the same build.
+The figures below come from the run of Tue Dec 22 18:41 UTC 2026, started as ``make study`` starts
+it, on the extraction of the same build, with the park generator in the block.
 
 .. list-table::
    :header-rows: 1
@@ -223,16 +227,16 @@ it, on the extraction of the same build.
      - 0.425
      - 0.848
      - 0.422
-     - 1.92
-     - 0.132
+     - 1.91
+     - 0.141
      - 0 of 64
      - 1.487
    * - ss
      - 0.378
      - 0.733
-     - 0.354
-     - 2.56
-     - 0.111
+     - 0.355
+     - 2.55
+     - 0.117
      - 0 of 64
      - 1.486
    * - ff
@@ -240,26 +244,26 @@ it, on the extraction of the same build.
      - 0.918
      - 0.456
      - 1.24
-     - 0.145
+     - 0.155
      - 0 of 64
      - 1.488
 
-The slowest read at every corner is word 15, bit 14. At ss it takes 2.56 ns: RWL reaches 50 %
-0.19 ns after RWL_EN, RBL reaches the trip point 1.52 ns after RWL, and the sense path takes the
+The slowest read at every corner is word 0, bit 14. At ss it takes 2.55 ns: RWL reaches 50 %
+0.19 ns after RWL_EN, RBL reaches the trip point 1.51 ns after RWL, and the sense path takes the
 remaining 0.85 ns. The trip point sits 0.35 V or more below the clamp, and 0.26 V or more above the
-highest RBL on a read of '1' (0.11 V to 0.15 V).
+highest RBL on a read of '1' (0.12 V to 0.16 V).
 
 The largest stress is at the latch capacitors and latch NMOS of the write wordline drivers, gate
-on X against VNEG, as WWL_EN rises (1.486 V at ss on XC1 of row 13, 1.487 V at tt on XC1 of row 0,
-1.488 V at ff on XNL2 of row 3). That leaves 12 mV to 14 mV to the rating.
+on X against VNEG, as WWL_EN rises (1.486 V at ss in row 2, 1.487 V at tt in row 0, 1.488 V at ff
+in row 3). That leaves 12 mV to 14 mV to the rating.
 
 Two second estimates check these figures, and the check fails when one lies outside its bounds.
 RBL at the moment DOUT crosses VDD/2 must lie between 0.9 and 1.6 times the DC trip point, since the
-buffers add delay while RBL still rises; it is 1.33 to 1.49 times. And a lumped column at ss, with
+buffers add delay while RBL still rises; it is 1.34 to 1.49 times. And a lumped column at ss, with
 16 kit RTs held at the storage-node levels that the run had when the slowest read began, the
 selected RT's source stepped to VDD in 50 ps, the sense inverter's input devices and the discharge
 NMOS, and the extracted 17.1 fF of RBL wiring, must give the block's RBL time to the trip point and
-its clamp within 0.67 to 1.5 times. The block takes 1.32 times as long (1.52 ns against 1.15 ns),
+its clamp within 0.67 to 1.5 times. The block takes 1.31 times as long (1.51 ns against 1.15 ns),
 and its RWL rises through the driver where the lumped column steps it in 50 ps. The clamps agree
 to 0.1 %.
 

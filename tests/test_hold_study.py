@@ -3,7 +3,7 @@ import pytest
 from arnica_cells.study import hold
 from arnica_cells.study.ngspice import CORNERS, StudyError
 
-BENCH = "* hold\n.param vneg={vdd - 1.40} vpark={0.5 * vdd}\nmeas tran a find v(xdut.xr0c15.sn) at=1n\n.end\n"
+BENCH = "* hold\n.param vneg={vdd - 1.40}\nmeas tran a find v(xdut.xr0c15.sn) at=1n\n.end\n"
 
 ARRAY = """.subckt gc_array_16x16 WWL0 RWL0 WBL15 RBL15 VDD VSS
 X1 xr0c15_sn WWL0 WBL15 VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -20,7 +20,8 @@ POINT = {"swing_v": 1.4, "park_v": 0.6, "rt_cgg_ff": 0.1, "rt_cgsol_ff": 0.08, "
 def test_compose_puts_the_corner_ahead_of_the_bench_and_flattens_the_probes():
     text = hold.compose(BENCH, CORNERS["ss"], 27, library="/kit/cornerMOSlv.lib")
     lines = text.splitlines()
-    assert lines[1:5] == [".lib /kit/cornerMOSlv.lib mos_ss", ".temp 27", ".param vdd=1.08", ".include cells.spice"]
+    assert lines[1:6] == [".lib /kit/cornerMOSlv.lib mos_ss", ".lib /kit/cornerRES.lib res_wcs", ".temp 27",
+                          ".param vdd=1.08", ".include cells.spice"]
     assert "v(xdut.xr0c15_sn)" in text and "xr0c15.sn" not in text
 
 
@@ -128,6 +129,7 @@ def test_devices_fail_on_a_missing_transistor():
 def test_the_operating_point_biases_the_cell_at_its_hold_levels():
     deck = hold.operating_point(BENCH, CORNERS["tt"], "/kit/lib", ARRAY, "r0c15", 0.3)
     assert "vsn xr0c15_sn 0 0.3" in deck
+    assert ".param vpark={0.5 * vdd}" in deck
     assert "vwwl WWL0 0 {vdd}" in deck and "vwbl WBL15 0 {vpark}" in deck and "vrbl RBL15 0 0" in deck
     assert "xrt RWL0 xr0c15_sn RBL15 VDD sg13_lv_pmos" in deck
 

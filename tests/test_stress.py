@@ -92,6 +92,12 @@ def test_include_followed(tmp_path, line):
     assert device.startswith("stress device: xcell.xm sg13_lv_pmos, g (wl) to d (vdd), 1.3 V")
 
 
+def test_kit_resistor_passed_over(tmp_path):
+    volts, device = figure(post(simulate(tmp_path, "resistor.sp")))
+    assert volts == pytest.approx(1.2, abs=1e-6)
+    assert device.startswith("stress device: xn sg13_lv_nmos")
+
+
 def test_folder_option(tmp_path):
     volts, _ = figure(post(simulate(tmp_path, "apart.sp"), "--dir", str(tmp_path), environment=False))
     assert volts == pytest.approx(1.40, abs=1e-6)

@@ -1,9 +1,15 @@
-"""gc_array_16x16: the matrix with its row drivers on the left, write drivers above and sense path below.
+"""gc_array_16x16: the matrix with its row drivers on the left, write drivers above and sense path below,
+and the park generator above the row drivers.
 
 Row cells follow the tiles' rows and column cells the tiles' columns, mirrored as the tiles are. The
 supply strips of the row cells (Metal2) run past the matrix's rings to the rails of the column cells
 (Metal1), which are drawn out past the matrix's left edge to meet them; Metal2 jumpers join the
 matrix's two rings to those rails.
+
+park_gen stands above the top ends of the strips, turned about y so that its ports come down
+between the row drivers' strips: VDD and VSS on Metal2 to the write drivers' rails, VPARK on
+Metal2 to a Metal3 line that joins the write drivers' VPARK, and PARK_EN on Metal2 to a Metal3
+line that runs out to the block's left edge.
 """
 
 from dataclasses import dataclass
@@ -12,8 +18,9 @@ import klayout.db as db
 
 from ..devices import DrawError, layer
 from ..tech import rule
+from . import park_gen as park_generator
 from .array import PIN_LENGTH, gc_matrix
-from .periphery import TRACK, column_frame, row_frame
+from .periphery import TRACK, column_frame, row_frame, via
 from .periphery import rbl_sense, rwl_driver, wbl_driver, wwl_driver
 
 ROW_CELLS = {"wwl_driver": wwl_driver, "rwl_driver": rwl_driver}
@@ -23,6 +30,7 @@ ROW_GAP = 2500      # matrix's substrate ring to the row drivers, and between th
 COLUMN_GAP = 1000   # end of the matrix's bitline stubs to the column cells
 RAIL_REACH = 1000   # strips and rails beyond the last one they meet
 JUMPER = 400        # Metal2 width of the jumpers from the rings
+PARK_GAP = 1500     # top ends of the strips to park_gen's substrate ring
 
 
 @dataclass
@@ -44,8 +52,9 @@ def periphery_cell(layout, name, tile, devices):
     return COLUMN_CELLS[name].draw(layout, devices[name], column_frame(tile))
 
 
-def gc_array(layout, params, devices, name="gc_array_16x16"):
-    """Draw the block from the gain-cell parameters and the periphery's device sizes."""
+def gc_array(layout, params, devices, park, name="gc_array_16x16"):
+    """Draw the block from the gain-cell parameters, the periphery's device sizes and the park
+    generator's parameter set (load_park())."""
     matrix = gc_matrix(layout, params)
     tile, rows, columns = matrix.tile, params.rows, params.columns
     rows_frame, columns_frame = row_frame(tile), column_frame(tile)
@@ -165,10 +174,73 @@ def gc_array(layout, params, devices, name="gc_array_16x16"):
             _vias(cell, db.Box(x - half, y - half, x + half, y + half))
             _vias(cell, db.Box(x - half, rail_low, x + half, rail_high))
 
+    _place_park(cell, park_generator.draw(layout, park), strips, rails, edge, top, left, ports)
+
     for port, (metal, box) in ports.items():
         cell.shapes(layer(layout, f"{metal}.pin")).insert(box)
         cell.shapes(layer(layout, f"{metal}.text")).insert(db.Text(port, db.Trans(box.center())))
     return Block(cell, matrix, ports)
+
+
+def _place_park(cell, park, strips, rails, edge, top, left, ports):
+    """park_gen above the strips' top ends, its ports centred in the widest gap between the strips."""
+    spans = sorted(span for spans in strips.values() for span in spans)
+    gaps = [(b[0] - a[1], a[1], b[0]) for a, b in zip(spans, spans[1:])]
+    width, low, high = max(gaps)
+    lefts = [box.left for _, box in park.ports.values()]
+    rights = [box.right for _, box in park.ports.values()]
+    # Turned about y: a port at x in park_gen lies at x0 - x in the block
+    need = max(rights) - min(lefts) + 2 * rule("Mn.e")
+    if need > width:
+        raise DrawError(f"park_gen's ports span {need} nm with their spaces (rule Mn.e), and the widest gap "
+                        f"between the row drivers' strips is {width} nm")
+    x0 = up_grid((low + high) // 2 + (max(rights) + min(lefts)) // 2)
+    y0 = top + PARK_GAP
+    cell.insert(db.CellInstArray(park.cell.cell_index(), db.Trans(db.Trans.M90, x0, y0)))
+    placed = {net: box.transformed(db.Trans(db.Trans.M90, x0, y0)) for net, (_, box) in park.ports.items()}
+
+    # Supplies down to the write drivers' rails of the same net
+    for net in ("VDD", "VSS"):
+        above = [(a, b) for a, b in rails[net] if a > edge.top]
+        if not above:
+            raise DrawError(f"no {net} rail of the write drivers for park_gen's {net}")
+        low_rail = min(a for a, _ in above)
+        port = placed[net]
+        _box(cell, "Metal2", db.Box(port.left, low_rail, port.right, port.bottom))
+        for a, b in above:
+            _vias(cell, db.Box(port.left, a, port.right, b))
+
+    # VPARK down to a Metal3 line that runs right to the write drivers' VPARK
+    metal, line = ports["VPARK"]
+    if metal != "Metal3":
+        raise DrawError(f"VPARK of the write drivers is on {metal}; the park line joins it on Metal3")
+    port = placed["VPARK"]
+    y = line.center().y
+    _box(cell, "Metal2", db.Box(port.left, y - TRACK // 2 - rule("Vn.c1"), port.right, port.bottom))
+    _box(cell, "Metal3", db.Box(port.left, line.bottom, line.right, line.top))
+    _via2(cell, db.Box(port.left, line.bottom, port.right, line.top))
+
+    # PARK_EN down to a Metal3 line out to the left edge, where its pin is
+    port = placed["PARK_EN"]
+    y = top + PARK_GAP // 2
+    half = TRACK // 2
+    _box(cell, "Metal2", db.Box(port.left, y - half - rule("Vn.c1"), port.right, port.bottom))
+    _box(cell, "Metal3", db.Box(left, y - half, port.right + rule("Vn.c1"), y + half))
+    _via2(cell, db.Box(port.left, y - half, port.right, y + half))
+    ports["PARK_EN"] = ("Metal3", db.Box(left, y - half, left + PIN_LENGTH // 2, y + half))
+
+
+def up_grid(value):
+    return -(-value // 5) * 5
+
+
+def _via2(cell, box):
+    """A row of Via2 across box, on the pitch of rules V1.a and Vn.b, kept in by rule Mn.c."""
+    size, pitch = rule("V1.a"), rule("V1.a") + rule("V1.b")
+    count = max(1, (box.width() - 2 * rule("Mn.c") + rule("V1.b")) // pitch)
+    x = box.left + (box.width() - count * pitch + rule("V1.b")) // 2 // 5 * 5 + size // 2
+    for n in range(count):
+        via(cell, "Via2", x + n * pitch, box.center().y)
 
 
 def _vias(cell, box):

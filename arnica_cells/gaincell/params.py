@@ -124,3 +124,71 @@ def load_periphery(path=PERIPHERY):
             raise ParameterError(f"{path}: [{cell}] must hold exactly {', '.join(names)}")
         result[cell] = {name: _device(path, f"[{cell}] {name}", section[name]) for name in names}
     return result
+
+
+PARK = DEFAULT.parent / "park_gen.toml"
+PARK_DEVICES = ("input_n", "mirror_p", "tail_n", "enable_p", "enable_n", "switch_p", "clamp_n")
+
+
+@dataclass(frozen=True)
+class ParkGen:
+    unit_w: float       # rppd unit, um
+    unit_l: float
+    units: int          # string units between VDD and VSS
+    tap: int            # units below the tap
+    dummies: int        # dummy units at each end of the string
+    bias_units: int
+    devices: dict       # name: Device
+
+    @property
+    def ratio(self):
+        """The park level over VDD."""
+        return self.tap / self.units
+
+
+def _whole(path, where, value, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ParameterError(f"{path}: {where} = {value!r} must be a whole number, at least {least}")
+    return value
+
+
+def load_park(path=PARK):
+    """The park generator's sizes."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot read the park generator's parameter file ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    expected = {"string": {"unit", "units", "tap", "dummies"}, "bias": {"units"}, "devices": set(PARK_DEVICES)}
+    for table, keys in expected.items():
+        section = data.get(table)
+        if not isinstance(section, dict):
+            raise ParameterError(f"{path}: the table [{table}] is missing")
+        if set(section) != keys:
+            raise ParameterError(f"{path}: [{table}] must hold exactly {', '.join(sorted(keys))}")
+    unknown = set(data) - set(expected)
+    if unknown:
+        raise ParameterError(f"{path}: unknown tables {sorted(unknown)}")
+
+    string = data["string"]
+    unit = string["unit"]
+    if not isinstance(unit, dict) or set(unit) != {"w", "l"}:
+        raise ParameterError(f"{path}: [string] unit must be a table of w and l")
+    for key in ("w", "l"):
+        value = unit[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ParameterError(f"{path}: [string] unit {key} = {value!r} must be a positive number")
+        try:
+            snap(value)
+        except ValueError as error:
+            raise ParameterError(f"{path}: [string] unit {key}: {error}") from None
+    units = _whole(path, "[string] units", string["units"], 2)
+    tap = _whole(path, "[string] tap", string["tap"], 1)
+    if tap >= units:
+        raise ParameterError(f"{path}: [string] tap = {tap} must lie below units = {units}")
+    dummies = _whole(path, "[string] dummies", string["dummies"], 0)
+    bias_units = _whole(path, "[bias] units", data["bias"]["units"], 1)
+    devices = {name: _device(path, f"[devices] {name}", data["devices"][name]) for name in PARK_DEVICES}
+    return ParkGen(float(unit["w"]), float(unit["l"]), units, tap, dummies, bias_units, devices)

@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from arnica_cells.gaincell import params
 from arnica_cells.study import extracted, ngspice
 from arnica_cells.study.cell import read_gate
 from arnica_cells.study.ngspice import CORNERS, StudyError
@@ -75,7 +76,7 @@ def compose(bench, corner, temperature, library=None, netlist="cells.spice", fla
     """The bench as signoff runs it: the kit's corner, temperature and VDD, then the netlist.
 
     library is the kit's cornerMOSlv.lib, or None for a stand-in netlist that brings its own
-    devices. In a flat extracted netlist an inner net x1/n is named x1_n, so the bench's probes of
+    devices; the resistor corner comes from cornerRES.lib beside it. In a flat extracted netlist an inner net x1/n is named x1_n, so the bench's probes of
     xdut.xrNcM.sn follow.
     """
     title, _, body = bench.partition("\n")
@@ -85,7 +86,7 @@ def compose(bench, corner, temperature, library=None, netlist="cells.spice", fla
         body = re.sub(r"\b(xdut\.xr\d+c\d+)\.sn\b", r"\1_sn", body)
     header = [f"* {title[1:].strip()}, run at {corner.library}, {corner.vdd:g} V, {temperature:g} C"]
     if library is not None:
-        header.append(f".lib {library} {corner.library}")
+        header += [f".lib {library} {corner.library}", f".lib {Path(library).with_name('cornerRES.lib')} {corner.resistors}"]
     header += [f".temp {temperature:g}", f".param vdd={corner.vdd:g}", f".include {netlist}"]
     return "\n".join(header) + "\n" + body
 
@@ -142,19 +143,25 @@ def devices(text, node):
     return read[0], write[0]
 
 
-def operating_point(bench, corner, library, text, cell, sn_v):
-    """A deck of one cell's two transistors at the hold bias after release, echoing their capacitances."""
+def operating_point(bench, corner, library, text, cell, sn_v, park_ratio=None):
+    """A deck of one cell's two transistors at the hold bias after release, echoing their capacitances.
+
+    The write bitline sits at the park generator's target, park_ratio VDD (cells/park_gen.toml).
+    """
+    if park_ratio is None:
+        park_ratio = params.load_park().ratio
     _, wordline, bitline = CELLS[cell]
     node = f"x{cell}_sn"
     read, write = devices(text, node)
     parameters = re.search(r"^\.param\s+vneg=.*$", bench, re.M)
-    if not parameters or "vpark" not in parameters.group(0):
-        raise StudyError("the bench has no .param line with vneg and vpark")
+    if not parameters:
+        raise StudyError("the bench has no .param line with vneg")
     row = cell.split("c")[0][1:]
     rbl = read[3] if read[1].lower() == f"rwl{row}" else read[1]
     lines = [f"* hold step: {cell}'s transistors at the hold bias",
              f".lib {library} {corner.library}", f".temp {corner.temperature:g}", f".param vdd={corner.vdd:g}",
-             parameters.group(0), ".csparam swing_v={vdd - vneg} park_v={vpark}", "",
+             parameters.group(0), f".param vpark={{{park_ratio:g} * vdd}}",
+             ".csparam swing_v={vdd - vneg} park_v={vpark}", "",
              f"vsn {node} 0 {sn_v:.6g}", "vvdd VDD 0 {vdd}", f"vwwl {wordline} 0 {{vdd}}",
              f"vwbl {bitline} 0 {{vpark}}", f"vrwl RWL{row} 0 0", f"vrbl {rbl} 0 0",
              "xrt " + " ".join(read[1:]), "xwt " + " ".join(write[1:]), "",

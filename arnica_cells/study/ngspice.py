@@ -24,12 +24,13 @@ class Corner:
     library: str
     vdd: float
     temperature: float
+    resistors: str = "res_typ"     # section of the kit's cornerRES.lib
 
 
 CORNERS = {
     "tt": Corner("mos_tt", 1.2, 27),
-    "ss": Corner("mos_ss", 1.08, 125),
-    "ff": Corner("mos_ff", 1.32, -55),
+    "ss": Corner("mos_ss", 1.08, 125, "res_wcs"),
+    "ff": Corner("mos_ff", 1.32, -55, "res_bcs"),
 }
 
 
@@ -65,11 +66,14 @@ def set_corner(template, corner, **parameters):
         lines.append(line)
     text = "\n".join(lines) + "\n"
     text, libraries = re.subn(r"^(\.lib\s+cornerMOSlv\.lib\s+)\S+", rf"\g<1>{corner.library}", text, flags=re.M | re.I)
+    text, resistors = re.subn(r"^(\.lib\s+cornerRES\.lib\s+)\S+", rf"\g<1>{corner.resistors}", text, flags=re.M | re.I)
     text, temperatures = re.subn(r"^\.temp\s+\S+", f".temp {corner.temperature:g}", text, flags=re.M | re.I)
 
     problems = [f".param {key} appears {count} times" for key, count in found.items() if count != 1]
     if libraries != 1:
         problems.append(f".lib cornerMOSlv.lib appears {libraries} times")
+    if resistors > 1:
+        problems.append(f".lib cornerRES.lib appears {resistors} times")
     if temperatures != 1:
         problems.append(f".temp appears {temperatures} times")
     return text, problems

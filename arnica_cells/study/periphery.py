@@ -123,11 +123,12 @@ def stimulus(cycles=CYCLES):
 
 def bench(cycles=CYCLES):
     ports = ["VDD", "VSS", "VNEG"] + [f"WWL_EN{r}" for r in range(SIZE)] + [f"RWL_EN{r}" for r in range(SIZE)]
-    ports += [f"DIN{c}" for c in range(SIZE)] + ["WE", "RBL_DIS"] + [f"DOUT{c}" for c in range(SIZE)] + ["VPARK"]
+    ports += [f"DIN{c}" for c in range(SIZE)] + ["WE", "RBL_DIS", "PARK_EN"] + [f"DOUT{c}" for c in range(SIZE)]
+    ports += ["VPARK"]
     stop = len(cycles) * PERIOD_NS
     lines = ["* periphery: words 0 and 15 written and read back through the block's own drivers and sense path",
-             ".param vneg={vdd - 1.40} vpark={0.5 * vdd}", "",
-             "vvdd VDD 0 {vdd}", "vvss VSS 0 0", "vvneg VNEG 0 {vneg}", "vvpark VPARK 0 {vpark}",
+             ".param vneg={vdd - 1.40}", "",
+             "vvdd VDD 0 {vdd}", "vvss VSS 0 0", "vvneg VNEG 0 {vneg}", "vpark_en PARK_EN 0 {vdd}",
              *stimulus(cycles), "", f"xdut {' '.join(ports)} {ARRAY}", "",
              "* KLU, since Sparse 1.3 orders this matrix with eight times the fill-in at tt and ff",
              ".options klu", "",

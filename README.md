@@ -2,7 +2,7 @@
 
 arnica-cells is a Python library of matched layout primitives for the IHP SG13G2 process at 1.2 V.
 It draws every shape with its own generators on klayout.db. The devices are the kit's
-sg13_lv_pmos and sg13_lv_nmos, with rppd resistors to follow for the park generator. The library
+sg13_lv_pmos and sg13_lv_nmos and the rppd resistor. The library
 is proved on a 16x16 two-port gain-cell eDRAM built from 2-PMOS cells, each with a wiring
 capacitor on its storage node. A product team places a drawn device, pair or guarded block from
 Python in a few lines:
@@ -41,24 +41,27 @@ signoff/pending, one row each with its reason, and CI prints that list after eve
 
 ## Study
 
-`make study` extracts gc_tile, gc_matrix_16x16, rbl_sense and gc_array_16x16 with `signoff extract`
+`make study` extracts gc_tile, gc_matrix_16x16, rbl_sense, park_gen and gc_array_16x16 with `signoff extract`
 and runs the cell study, the read-column check and the hold bench on the extracted netlists, once
 as extracted and once with the storage-node capacitor priced by the kit's OpenRCX tables
 (doc/gc_cell_study.rst, doc/gc_hold.rst). It then runs the periphery's directed check on the
 extracted block, which writes and reads back words 0 and 15 through the block's own drivers and
-sense path at each corner (Periphery, section Directed check). CI runs it after the build.
+sense path at each corner (Periphery, section Directed check). Last, the park study compares the
+extracted park generator's level error and mismatch spread with a hand estimate (Park generator,
+section Hand comparison). CI runs it after the build.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | arnica_cells/tech.py | layers and the rule values the generators use |
-| arnica_cells/devices.py | MOS generator: fingers, shared diffusion, contacts, implant, well and tie |
-| arnica_cells/gaincell/ | gain-cell tile, the cell matrix, the periphery cells and the assembled gc_array_16x16 |
+| arnica_cells/devices.py | MOS and rppd generators: fingers, shared diffusion, contacts, implant, well and tie |
+| arnica_cells/primitives/ | matched pairs and mirrors in common-centroid order, resistor arrays and guard rings |
+| arnica_cells/gaincell/ | gain-cell tile, the cell matrix, the periphery cells, the park generator and the assembled gc_array_16x16 |
 | arnica_cells/netlist.py | schematic netlists, written apart from the layout code |
-| arnica_cells/study/ | capacitor estimate, cell study, read-column check, hold runs and the periphery check on extracted netlists |
+| arnica_cells/study/ | capacitor estimate, cell study, read-column check, hold runs, the periphery check and the park study on extracted netlists |
 | benches/ | signoff's testbenches and their post scripts |
-| cells/ | hand-written leaf subcircuits, the gain-cell parameter set and the periphery's device sizes |
+| cells/ | hand-written leaf subcircuits, the gain-cell parameter set, the periphery's device sizes and the park generator's |
 | doc/ | design notes and the design-review table |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, with their own inputs in tests/cases and planted faults in tests/faults |
