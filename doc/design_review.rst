@@ -72,7 +72,9 @@ lives.
      - serious
      - The sequencer releases WWL_EN half a cycle before WE falls.
      - The hold bench and the periphery's directed check drive the block this way through its own
-       drivers. Open: the sequencer is not written yet.
+       drivers. The sequencer in rtl/ does it, checked by its Icarus tests of the edge order and
+       by the array model there, which flags WE or DIN moving while a WWL_EN bit is high. Open:
+       the d_cosim pattern bench.
    * - 8
      - Access has no edge on reads of '1'.
      - moderate
@@ -129,14 +131,19 @@ that must meet it.
      - serious
      - Each WWL_EN and RWL_EN bit comes straight from a flip-flop, and the port table and
        datasheet state that these inputs must be free of glitches.
-     - Open: rtl:write_decoder:registered_outputs and rtl:read_decoder:registered_outputs.
+     - Done for the RTL: ``python -m arnica_cells.rtl_check`` on both decoders and on gc_sequencer,
+       with a planted gate between flip-flop and port that it rejects (tests/test_rtl_check.py),
+       and the rule in Decoders and sequencer, section Driving the macro without this RTL. Open:
+       the datasheet.
    * - R2.3
      - A user write to the row that a refresh has just read is overwritten by the write-back, or
        is dropped if the sequencer blocks it, since the plan has no ready signal or priority.
      - serious
      - The refresh read and write-back are indivisible, a ready signal holds off user accesses,
        and a test writes to the refreshed row at every cycle of a refresh.
-     - Open: rtl:sequencer:refresh_collision.
+     - Done: W_READY and R_READY in gc_sequencer, and the Icarus case that offers such a write in
+       the cycle before the refresh, during its read and during its write-back
+       (tests/test_rtl.py). Open: the pattern bench's refresh cases.
    * - R2.4
      - The mode table has no read of one row during a write of another, although the array is a
        two-port memory. Opposite WBL edges beside a floating RBL are never simulated.
@@ -144,7 +151,9 @@ that must meet it.
      - A mode with the WBLs driven while the RBLs float for a read, a rule for same-row access,
        simultaneous accesses with opposite WBL edges in the counted pattern, and RBL shielding if
        the coupling needs it.
-     - Open: rtl:sequencer:simultaneous_access.
+     - The mode and the write-through rule are in gc_sequencer and its Icarus cases. Open:
+       rtl:sequencer:simultaneous_access, the opposite WBL edges beside a floating RBL in the
+       pattern bench.
 
 Findings of the first layout
 ----------------------------
@@ -336,3 +345,69 @@ with the drivers and sense path as schematics, and were mended before the cells 
        gave 1.45 V at ff; 3 um gave 1.48 V.
      - Done: the directed check's stress figure. The pattern bench's stress row will see the same
        case on every read.
+
+Findings of the two-port cycle
+------------------------------
+
+Rows 16 to 21 came from the review of the two-port cycle, which read the change with the
+requirements and the plan and ran nothing. S1 was found by the sequencer's Icarus tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With WWL_EN on for the whole write cycle, the next write's DIN changed while WWL was still
+       climbing through the shifter, so back-to-back writes of opposite data corrupted the first
+       row.
+     - serious
+     - A write uses the discharge phase, WWL_EN falls at mid-cycle, and WE and DIN move only at
+       the next cycle's start.
+     - Done for the RTL: the Icarus cases of the edge order and of back-to-back opposite writes.
+       Open: the pattern bench's cases of the same.
+   * - 17
+     - A mid-cycle RWL pulse can't come straight from a flip-flop on one clock edge.
+     - serious
+     - A phase clock PCLK at twice the cycle rate, and single-edge flip-flops on it.
+     - Done: the structural check on gc_sequencer and the Icarus cases of the edge order.
+   * - 18
+     - After a write-back the next read ran while VPARK and the parked bitlines recovered, and at
+       start-up the first read came before VPARK had settled.
+     - serious
+     - R_READY is low for G cycles after WE falls and after reset. G = 8 at a 20 ns cycle, from
+       the park bench's settling and start-up at ss and 0.9 V (Park generator, section Step
+       response).
+     - Done for the RTL: the Icarus hold-off cases for G = 0 and G > 0. Open: a pattern bench
+       whose refresh falls right after a write.
+   * - 19
+     - A read and a write of the same row in one cycle return the new data, not the old.
+     - serious
+     - Write-through is the rule (Decoders and sequencer, section Driving the macro without this
+       RTL).
+     - Done for the RTL: the Icarus write-through case. Open: the behavioural model, the
+       datasheet, Liberty and the pattern-bench case.
+   * - 20
+     - Reset during a write-back cleared WWL_EN, WE and DIN together, and the bitlines moved while
+       WWL was still on.
+     - moderate
+     - WWL_EN and RWL_EN clear at once, WE and DIN at the second PCLK edge after, and PARK_EN
+       resets high.
+     - Done for the RTL: the Icarus reset cases. Open: the pattern-bench case.
+   * - 21
+     - At the hot corners refresh can't keep up with read retention under a write stream.
+     - moderate
+     - The refresh interval is set in time, and the crossing runs include the case.
+     - The interval is a parameter in ps. Open: study:read_retention and the crossings.
+   * - S1
+     - The first sequencer held user reads after a write but not its own refresh read, so a write
+       in the cycle before a refresh let the refresh read its row while VPARK recovered, and the
+       write-back could store the misread.
+     - serious
+     - The refresh read obeys the hold-off. A refresh that falls due waits up to G cycles, and
+       W_READY and R_READY stay low while it waits. The interval must be G + 3 cycles or more.
+     - Done: the Icarus case of a write just before a refresh (tests/test_rtl.py).

@@ -1,0 +1,21 @@
+// Write row decoder: one-hot WWL_EN from a 4-bit address, each bit straight from a flip-flop on PCLK
+`default_nettype none
+
+module gc_write_decoder (
+    input  wire        PCLK,
+    input  wire        RST_N,
+    input  wire        EN,
+    input  wire [3:0]  ADDR,
+    output reg  [15:0] WWL_EN
+);
+
+    // No gate may follow these flip-flops: a decoding glitch on WWL_EN would write an unselected row
+    always @(posedge PCLK or negedge RST_N)
+        if (!RST_N)
+            WWL_EN <= 16'b0;
+        else
+            WWL_EN <= EN ? 16'b1 << ADDR : 16'b0;
+
+endmodule
+
+`default_nettype wire

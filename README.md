@@ -28,7 +28,8 @@ Two commands set up a fresh machine from a clone:
 | `make` | installs the package and its Python dependencies into build/venv, and builds every layout and netlist into build/ |
 | `make test` | installs the same and runs the tests |
 
-The build needs the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen and KLayout.
+The build needs the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen and KLayout, and
+the tests of the RTL need Icarus Verilog and Yosys.
 Every Python package that the project names (klayout, numpy, scipy, spicelib, pytest) is served
 by the package registry, so none is replaced.
 
@@ -60,6 +61,7 @@ section Hand comparison). CI runs it after the build.
 | arnica_cells/gaincell/ | gain-cell tile, the cell matrix, the periphery cells, the park generator and the assembled gc_array_16x16 |
 | arnica_cells/netlist.py | schematic netlists, written apart from the layout code |
 | arnica_cells/study/ | capacitor estimate, cell study, read-column check, hold runs, the periphery check and the park study on extracted netlists |
+| rtl/ | write and read decoders and the refresh and park sequencer, in Verilog |
 | benches/ | signoff's testbenches and their post scripts |
 | cells/ | hand-written leaf subcircuits, the gain-cell parameter set, the periphery's device sizes and the park generator's |
 | doc/ | design notes and the design-review table |
