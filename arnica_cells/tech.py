@@ -88,6 +88,7 @@ RULES = {
     # 5.14 Cont
     "Cnt.a": 160,   # Cont width, exact
     "Cnt.b": 180,   # Cont space
+    "Cnt.b1": 200,  # Cont space in an array of more than 4 x 4
     "Cnt.c": 70,    # Activ enclosure of Cont
     "Cnt.d": 70,    # GatPoly enclosure of Cont
     "Cnt.e": 140,   # Cont on GatPoly space to Activ

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..devices import DrawError, layer
-from ..tech import rule
+from ..tech import rule, up
 from . import park_gen as park_generator
 from .array import PIN_LENGTH, gc_matrix
 from .periphery import TRACK, column_frame, row_frame, via
@@ -194,7 +194,7 @@ def _place_park(cell, park, strips, rails, edge, top, left, ports):
     if need > width:
         raise DrawError(f"park_gen's ports span {need} nm with their spaces (rule Mn.e), and the widest gap "
                         f"between the row drivers' strips is {width} nm")
-    x0 = up_grid((low + high) // 2 + (max(rights) + min(lefts)) // 2)
+    x0 = up((low + high) // 2 + (max(rights) + min(lefts)) // 2)
     y0 = top + PARK_GAP
     cell.insert(db.CellInstArray(park.cell.cell_index(), db.Trans(db.Trans.M90, x0, y0)))
     placed = {net: box.transformed(db.Trans(db.Trans.M90, x0, y0)) for net, (_, box) in park.ports.items()}
@@ -228,10 +228,6 @@ def _place_park(cell, park, strips, rails, edge, top, left, ports):
     _box(cell, "Metal3", db.Box(left, y - half, port.right + rule("Vn.c1"), y + half))
     _via2(cell, db.Box(port.left, y - half, port.right, y + half))
     ports["PARK_EN"] = ("Metal3", db.Box(left, y - half, left + PIN_LENGTH // 2, y + half))
-
-
-def up_grid(value):
-    return -(-value // 5) * 5
 
 
 def _via2(cell, box):

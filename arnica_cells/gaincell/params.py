@@ -32,16 +32,21 @@ class GainCell:
     wt_fingers: int = 1     # WT's gate fingers, over which wt_w is the total
 
 
-def load(path=DEFAULT):
-    path = Path(path)
+def _read(path, what):
+    """A parameter file as a dict, or a ParameterError naming the file."""
     try:
         text = path.read_text()
     except OSError as error:
-        raise ParameterError(f"{path}: cannot read the gain-cell parameter file ({error.strerror})") from None
+        raise ParameterError(f"{path}: cannot read the {what} parameter file ({error.strerror})") from None
     try:
-        data = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(f"{path}: not valid TOML ({error})") from None
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    data = _read(path, "gain-cell")
 
     values = {}
     for table, keys in SCHEMA.items():
@@ -106,12 +111,7 @@ def _device(path, where, entry):
 def load_periphery(path=PERIPHERY):
     """The periphery's device sizes as {cell: {device: Device}}."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ParameterError(f"{path}: cannot read the periphery parameter file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    data = _read(path, "periphery")
     unknown = set(data) - set(PERIPHERY_CELLS)
     if unknown:
         raise ParameterError(f"{path}: unknown tables {sorted(unknown)}")
@@ -155,12 +155,7 @@ def _whole(path, where, value, least):
 def load_park(path=PARK):
     """The park generator's sizes."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ParameterError(f"{path}: cannot read the park generator's parameter file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    data = _read(path, "park generator's")
     expected = {"string": {"unit", "units", "tap", "dummies"}, "bias": {"units"}, "devices": set(PARK_DEVICES)}
     for table, keys in expected.items():
         section = data.get(table)

@@ -10,7 +10,7 @@ import math
 
 import klayout.db as db
 
-from ..devices import DrawError, mos
+from ..devices import DrawError, layer, mos
 from ..primitives.guard_ring import CLEARANCE, guard_ring
 from ..primitives.matched import mirror, pair
 from ..primitives.resistors import resistor_array
@@ -252,12 +252,8 @@ def _enable(layout, devices):
 
 def _shapes(device, name):
     layout = device.cell.layout()
-    return [shape.bbox() for shape in db.Region(device.cell.shapes(layout.layer(*_layers(name)))).each()]
+    return [shape.bbox() for shape in db.Region(device.cell.shapes(layer(layout, name))).each()]
 
-
-def _layers(name):
-    from ..tech import LAYERS
-    return LAYERS[name]
 
 
 def draw(layout, park, name="park_gen"):
@@ -420,7 +416,7 @@ def draw(layout, park, name="park_gen"):
 
     for layer_name, boxes in shapes.items():
         region = db.Region(boxes).merged()
-        cell.shapes(layout.layer(*_layers(layer_name))).insert(region)
+        cell.shapes(layer(layout, layer_name)).insert(region)
 
     # Substrate ring around everything
     inner = cell.bbox()

@@ -9,8 +9,7 @@ from ..tech import GRID, rule
 
 KINDS = ("substrate", "nwell")
 WIDTH = rule("Cnt.a") + 2 * rule("Cnt.c")    # the narrowest ring, one contact across
-CNT_B1 = 200                                 # rule Cnt.b1, Cont space in an array of more than 4 x 4; not in tech.py
-CONTACT_PITCH = rule("Cnt.a") + CNT_B1
+CONTACT_PITCH = rule("Cnt.a") + rule("Cnt.b1")
 CORNER = rule("Cnt.b") - rule("Cnt.c")       # side contacts keep Cnt.b from the contacts across a corner
 
 # Space that a shape on each layer needs from the ring's Activ
@@ -70,10 +69,10 @@ def _contacts(band, horizontal, along, across):
     """Contacts in a band, inset `along` from its ends and `across` from its sides."""
     size = rule("Cnt.a")
     length, depth = (band.width(), band.height()) if horizontal else (band.height(), band.width())
-    count = (length - 2 * along + CNT_B1) // CONTACT_PITCH
-    rows = (depth - 2 * across + CNT_B1) // CONTACT_PITCH
-    start = along + (length - 2 * along - count * CONTACT_PITCH + CNT_B1) // 2 // GRID * GRID
-    side = across + (depth - 2 * across - rows * CONTACT_PITCH + CNT_B1) // 2 // GRID * GRID
+    count = (length - 2 * along + rule("Cnt.b1")) // CONTACT_PITCH
+    rows = (depth - 2 * across + rule("Cnt.b1")) // CONTACT_PITCH
+    start = along + (length - 2 * along - count * CONTACT_PITCH + rule("Cnt.b1")) // 2 // GRID * GRID
+    side = across + (depth - 2 * across - rows * CONTACT_PITCH + rule("Cnt.b1")) // 2 // GRID * GRID
     boxes = []
     for n in range(count):
         for m in range(rows):

@@ -76,8 +76,8 @@ def compose(bench, corner, temperature, library=None, netlist="cells.spice", fla
     """The bench as signoff runs it: the kit's corner, temperature and VDD, then the netlist.
 
     library is the kit's cornerMOSlv.lib, or None for a stand-in netlist that brings its own
-    devices; the resistor corner comes from cornerRES.lib beside it. In a flat extracted netlist an inner net x1/n is named x1_n, so the bench's probes of
-    xdut.xrNcM.sn follow.
+    devices; the resistor corner comes from cornerRES.lib beside it. In a flat extracted netlist an
+    inner net x1/n is named x1_n, so the bench's probes of xdut.xrNcM.sn follow.
     """
     title, _, body = bench.partition("\n")
     if not title.startswith("*") or not body.strip():
