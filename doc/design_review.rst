@@ -54,7 +54,8 @@ lives.
        Vds imbalance is far below the 0.2 V assumed (Park generator, section Open-loop gain).
      - Done: park_error (5.17 mV worst at ff, limit 15 mV) in ``signoff run``, and the study's
        comparison of mean and sigma with their hand values (Park generator, section Hand
-       comparison). Not met: the gain of 80, which no row of the specification asks for.
+       comparison). Not met: the gain of 80, on signoff/pending as
+       unbuilt:cell:park_gen:open_loop_gain.
    * - 5
      - A wider write transistor can't fail retention through leakage alone.
      - serious

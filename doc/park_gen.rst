@@ -330,5 +330,6 @@ schematic with the sizes edited (2026-12-22, not kept as scripts):
 3. k = 0.6, which moves the input pair's operating point: 29 dB to 33 dB.
 
 A gain of 80 needs a cascoded or two-stage OTA, which the plan's 5-transistor follower excludes.
-The shortfall is recorded in the design review (row 4). No row of the specification asks for the
-gain, so signoff/pending holds no row for it.
+The shortfall is recorded in the design review (row 4) and stays on signoff/pending as
+unbuilt:cell:park_gen:open_loop_gain with its best figure, so every CI run prints it. No row of
+the specification asks for the gain itself.
