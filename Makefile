@@ -5,10 +5,12 @@ SOURCES := $(shell find arnica_cells/gaincell arnica_cells/primitives -name '*.p
 	arnica_cells/devices.py arnica_cells/netlist.py arnica_cells/tech.py $(wildcard cells/*.toml cells/*.spice)
 CELLS := gc_tile gc_matrix_16x16 wwl_driver rwl_driver wbl_driver rbl_sense park_gen gc_array_16x16
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/netlist/$(cell).spice)
+RTL := rtl/gc_sequencer.v rtl/gc_write_decoder.v rtl/gc_read_decoder.v
+PATTERN_RTL := benches/pattern_top.v benches/pattern_stimulus.v $(RTL)
 
 .PHONY: all install test signoff study clean
 
-all: $(VIEWS)
+all: $(VIEWS) build/rtl/pattern_top.so
 
 install: $(VENV)/installed
 
@@ -20,6 +22,14 @@ $(VENV)/installed: pyproject.toml
 
 $(VIEWS) &: $(VENV)/installed $(SOURCES)
 	$(PY) -m arnica_cells.build build
+
+# The pattern bench's digital side, for d_cosim. vlnggen ends with status 0 even when Verilator
+# fails, so the recipe checks for the library itself.
+build/rtl/pattern_top.so: $(PATTERN_RTL)
+	rm -rf build/rtl/pattern_top.so build/rtl/pattern_top_obj_dir
+	mkdir -p build/rtl
+	cd build/rtl && ngspice -b vlnggen -- --timing --timescale 1ps/1ps $(addprefix ../../,$(PATTERN_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat build/rtl/vlnggen.log; exit 1; }
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -42,6 +42,7 @@ module gc_sequencer #(
     localparam integer INTERVAL = REFRESH_INTERVAL_PS / CYCLE_PS;
     localparam integer TICK_BITS = $clog2(INTERVAL);
     localparam integer HOLD_BITS = HOLDOFF > 0 ? $clog2(HOLDOFF + 1) : 1;
+    localparam integer LAST_TICK = INTERVAL - 1;
 
     // A refresh, its longest wait and one user cycle must fit in the interval; else elaboration fails
     generate
@@ -86,8 +87,8 @@ module gc_sequencer #(
     reg [HOLD_BITS-1:0] quiet;          // cycle starts left before a read may run
 
     // Decisions at a cycle start
-    wire [TICK_BITS-1:0] next_tick = tick == INTERVAL - 1 ? {TICK_BITS{1'b0}} : tick + 1'b1;
-    wire [TICK_BITS-1:0] tick_after = next_tick == INTERVAL - 1 ? {TICK_BITS{1'b0}} : next_tick + 1'b1;
+    wire [TICK_BITS-1:0] next_tick = tick == LAST_TICK[TICK_BITS-1:0] ? {TICK_BITS{1'b0}} : tick + 1'b1;
+    wire [TICK_BITS-1:0] tick_after = next_tick == LAST_TICK[TICK_BITS-1:0] ? {TICK_BITS{1'b0}} : next_tick + 1'b1;
     wire due = pending || next_tick == 0;
     wire write_back = refreshing;
     wire refresh_read = due && !write_back && quiet == 0;

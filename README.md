@@ -25,11 +25,11 @@ Two commands set up a fresh machine from a clone:
 
 | Command | Does |
 |---|---|
-| `make` | installs the package and its Python dependencies into build/venv, and builds every layout and netlist into build/ |
+| `make` | installs the package and its Python dependencies into build/venv, builds every layout and netlist into build/, and compiles the pattern bench's Verilog into build/rtl/pattern_top.so |
 | `make test` | installs the same and runs the tests |
 
-The build needs the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen and KLayout, and
-the tests of the RTL need Icarus Verilog and Yosys.
+The build needs the kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with its vlnggen script,
+Verilator, g++, Magic, Netgen and KLayout, and the tests of the RTL need Icarus Verilog and Yosys.
 Every Python package that the project names (klayout, numpy, scipy, spicelib, pytest) is served
 by the package registry, so none is replaced.
 
@@ -62,7 +62,7 @@ section Hand comparison). CI runs it after the build.
 | arnica_cells/netlist.py | schematic netlists, written apart from the layout code |
 | arnica_cells/study/ | capacitor estimate, cell study, read-column check, hold runs, the periphery check and the park study on extracted netlists |
 | rtl/ | write and read decoders and the refresh and park sequencer, in Verilog |
-| benches/ | signoff's testbenches and their post scripts |
+| benches/ | signoff's testbenches and their post scripts, and the pattern bench's stimulus and checker in Verilog |
 | cells/ | hand-written leaf subcircuits, the gain-cell parameter set, the periphery's device sizes and the park generator's |
 | doc/ | design notes and the design-review table |
 | signoff/ | sign-off configuration, locked limits and the pending list |
