@@ -8,7 +8,7 @@ VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/netlist/$(cell).spi
 RTL := rtl/gc_sequencer.v rtl/gc_write_decoder.v rtl/gc_read_decoder.v
 PATTERN_RTL := benches/pattern_top.v benches/pattern_stimulus.v $(RTL)
 
-.PHONY: all install test signoff study clean
+.PHONY: all install test signoff study study-extract study-runs clean
 
 all: $(VIEWS) build/rtl/pattern_top.so
 
@@ -37,8 +37,14 @@ test: $(VENV)/installed
 signoff: all
 	signoff run signoff/gc_array.toml
 
-study: $(VIEWS)
+study: study-extract
+	$(MAKE) study-runs
+
+study-extract: $(VIEWS)
 	signoff extract signoff/gc_array.toml gc_tile gc_matrix_16x16 rbl_sense park_gen gc_array_16x16
+
+# The runs read build/extracted and write build/study only, so they may go on beside signoff run.
+study-runs:
 	$(PY) -m arnica_cells.study.capacitor --ratio-file build/study/openrcx_ratio
 	$(PY) -m arnica_cells.study.cell --openrcx-ratio $$(cat build/study/openrcx_ratio)
 	$(PY) -m arnica_cells.study.read_column --openrcx-ratio $$(cat build/study/openrcx_ratio) \

@@ -8,7 +8,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vvneg vneg 0 {vneg}
 
-* sequencer, decoders, stimulus and checker, with PCLK inside: cycle n starts at 20 ns * n + 5 ns
+* sequencer, decoders, stimulus and checker, with PCLK inside, rising first at 5 ns
 actl [ d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6
 + d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0]
 + [ d_rst_n d_we d_rbl_dis d_park_en d_done d_wwl_en15 d_wwl_en14 d_wwl_en13 d_wwl_en12 d_wwl_en11

@@ -32,12 +32,16 @@ module pattern_top #(
     wire [3:0]  waddr, raddr;
     wire [15:0] wdata, rdata;
 
-    pattern_stimulus #(.CYCLE_PS(CYCLE_PS), .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF)) stimulus (
+    pattern_stimulus #(
+        .CYCLE_PS(CYCLE_PS), .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF)
+    ) stimulus (
         .PCLK(PCLK), .W_READY(w_ready), .R_READY(r_ready), .RVALID(rvalid), .RDATA(rdata),
         .WE(WE), .WWL_EN(WWL_EN), .RWL_EN(RWL_EN),
         .RST_N(RST_N), .WEN(wen), .WADDR(waddr), .WDATA(wdata), .REN(ren), .RADDR(raddr), .DONE(DONE));
 
-    gc_sequencer #(.CYCLE_PS(CYCLE_PS), .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF)) sequencer (
+    gc_sequencer #(
+        .CYCLE_PS(CYCLE_PS), .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF)
+    ) sequencer (
         .PCLK(PCLK), .RST_N(RST_N),
         .WEN(wen), .WADDR(waddr), .WDATA(wdata), .REN(ren), .RADDR(raddr),
         .RDATA(rdata), .RVALID(rvalid), .W_READY(w_ready), .R_READY(r_ready),

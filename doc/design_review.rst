@@ -27,16 +27,18 @@ lives.
        VNEG are 1.55 V apart although no device has both as terminals.
      - serious
      - The figure is taken over the terminals of each lv device. VNEG is VDD minus 1.40 V.
-     - Done: benches/stress.py with tests/test_stress.py, and the hold_stress row (1.406 V at ff,
-       the write wordline at VNEG against a written '1'). Open: the pattern, park, vmin and sweep
-       stress rows, with their benches.
+     - Done: benches/stress.py with tests/test_stress.py, the hold_stress row (1.406 V at ff,
+       the write wordline at VNEG against a written '1'), park_stress, and pattern_stress (1.482 V
+       at ss, Pattern bench). Open: the vmin and sweep stress rows, with their benches.
    * - 2
      - A stored '1' exceeds the 1.5 V rating during a read at ff with a 1 fF storage node.
      - serious
      - C_SN of 2.5 fF or more. The first tile took it from a 4 um RT gate, which read too slowly
        (row 12). The tile now takes it from the wiring capacitor C_X (Gain-cell study, section
        Results on the extracted tile).
-     - Sizing done. Open: the pattern bench's stress row.
+     - Done: pattern_stress reads every device while words 0 and 15 are read at both levels. At
+       ff the largest is 1.478 V, on a write wordline driver, not on a cell (Pattern bench,
+       section Results).
    * - 3
      - The minimum-VDD bound misses the simulated minimum by more than 100 mV when alpha is 0.10
        to 0.16.
@@ -67,27 +69,33 @@ lives.
      - The storage-node short voids the pattern run instead of failing it.
      - serious
      - The pattern bench reads only top-cell pins and the short is drawn on word 0 or 15.
-     - Open: the pattern bench is not built yet.
+     - Done: the fault sn_rbl_short (r0c0's storage node on RBL0) gives 3 bit errors at each
+       corner on its patched copy and is a [[fault]] entry on spec:bit_errors. Only the RBL
+       disturbance figure reads inner nets, and the post script prints that it skipped it when
+       they are missing (Pattern bench, section Planted fault).
    * - 7
      - A late write wordline writes the park level into the cell.
      - serious
      - The sequencer releases WWL_EN half a cycle before WE falls.
      - The hold bench and the periphery's directed check drive the block this way through its own
        drivers. The sequencer in rtl/ does it, checked by its Icarus tests of the edge order and
-       by the array model there, which flags WE or DIN moving while a WWL_EN bit is high. Open:
-       the d_cosim pattern bench.
+       by the array model there, which flags WE or DIN moving while a WWL_EN bit is high. Done:
+       the pattern bench's checkerboard write, idle and read of word 0 and of word 15, with no bit
+       error at tt, ss, ff and the four crossings.
    * - 8
      - Access has no edge on reads of '1'.
      - moderate
      - Access is measured on reads of '0' only.
-     - The periphery's directed check times reads of '0' only, and counts a read of '0' that never
-       trips as an error (tests/test_periphery_check.py). Open: the pattern bench is not built yet.
+     - Done: the pattern bench times reads of '0' only, judges a read of '1' by DOUT at the
+       capture, and counts a read of '0' that never trips as a bit error with no access value
+       (tests/test_pattern_bench.py). The periphery's directed check does the same.
    * - 9
      - The pattern never builds an all-zero column, so the read clamp seen in CI is too easy.
      - moderate
      - Rows 1 to 14 are written to '0' before the counted cycles.
-     - The periphery's directed check writes rows 1 to 14 to '0' first and takes the clamp from
-       all-zero columns only. Open: the pattern bench is not built yet.
+     - Done: the pattern bench writes rows 1 to 14 to '0' first, so its reads of '0' in words 0 and
+       15 see all-zero columns. It does not print the clamp level. The periphery's directed check
+       does, 0.733 V at ss (Periphery, section Directed check).
    * - 10
      - Retention as defined overstates how long a word can be read.
      - moderate
@@ -97,8 +105,8 @@ lives.
      - The run budget undercounted the hold and park runs.
      - moderate
      - Counts corrected, and the hold step follows its window.
-     - Hold part done: 46 hold runs of 7 s to 12 s each, 77 s of the spec check on 8 cores (Hold
-       bench, section Run time). Open: the first timed pattern run.
+     - Done: 46 hold runs (Hold bench, section Run time) and 26 pattern runs of 4.6 to 7.6 minutes
+       under a full load (Pattern bench, section Run time).
 
 Cases of the second review
 --------------------------
@@ -369,8 +377,9 @@ requirements and the plan and ran nothing. S1 was found by the sequencer's Icaru
      - serious
      - A write uses the discharge phase, WWL_EN falls at mid-cycle, and WE and DIN move only at
        the next cycle's start.
-     - Done for the RTL: the Icarus cases of the edge order and of back-to-back opposite writes.
-       Open: the pattern bench's cases of the same.
+     - Done: the Icarus cases of the edge order and of back-to-back opposite writes, and the
+       pattern bench's cases a and b. With G = 8 the read of case b runs G cycles after the
+       write, so a read in the very next cycle is covered by the Icarus cases only.
    * - 17
      - A mid-cycle RWL pulse can't come straight from a flip-flop on one clock edge.
      - serious
@@ -383,22 +392,25 @@ requirements and the plan and ran nothing. S1 was found by the sequencer's Icaru
      - R_READY is low for G cycles after WE falls and after reset. G = 8 at a 20 ns cycle, from
        the park bench's settling and start-up at ss and 0.9 V (Park generator, section Step
        response).
-     - Done for the RTL: the Icarus hold-off cases for G = 0 and G > 0. Open: a pattern bench
-       whose refresh falls right after a write.
+     - Done: the Icarus hold-off cases for G = 0 and G > 0, and the pattern bench's case c, a
+       refresh read G cycles after the write just before it, read back without error. The park
+       bench at the ff, 1.08 V, 125 C crossing settles in 380 ns, longer than G, which stands on
+       signoff/pending.
    * - 19
      - A read and a write of the same row in one cycle return the new data, not the old.
      - serious
      - Write-through is the rule (Decoders and sequencer, section Driving the macro without this
        RTL).
-     - Done for the RTL: the Icarus write-through case. Open: the behavioural model, the
-       datasheet, Liberty and the pattern-bench case.
+     - Done: the Icarus write-through case and the pattern bench's case d (FFFF returned at every
+       corner). Open: the behavioural model, the datasheet and Liberty.
    * - 20
      - Reset during a write-back cleared WWL_EN, WE and DIN together, and the bitlines moved while
        WWL was still on.
      - moderate
      - WWL_EN and RWL_EN clear at once, WE and DIN at the second PCLK edge after, and PARK_EN
        resets high.
-     - Done for the RTL: the Icarus reset cases. Open: the pattern-bench case.
+     - Done: the Icarus reset cases and the pattern bench's case e, RST_N pulled low inside a
+       refresh write-back and that row read back without error.
    * - 21
      - At the hot corners refresh can't keep up with read retention under a write stream.
      - moderate
@@ -412,3 +424,63 @@ requirements and the plan and ran nothing. S1 was found by the sequencer's Icaru
      - The refresh read obeys the hold-off. A refresh that falls due waits up to G cycles, and
        W_READY and R_READY stay low while it waits. The interval must be G + 3 cycles or more.
      - Done: the Icarus case of a write just before a refresh (tests/test_rtl.py).
+
+Findings of the pattern bench
+-----------------------------
+
+These came up while the pattern bench was built and run. None changes the plan, and each is
+listed with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The sequencer and the stimulus as two d_cosim models crashed ngspice at its first time
+       point, since both Verilator libraries export the same Vlng classes.
+     - moderate
+     - One model, benches/pattern_top.v, holds both.
+     - Every pattern run.
+   * - B2
+     - ``$fopen`` in the model crashed ngspice, because vlnggen's shim frees the Verilator context
+       at set-up.
+     - moderate
+     - The checker prints prefixed lines to standard output, and the post script takes them from
+       run.log, progress text and other lines around them.
+     - tests/test_pattern_bench.py. The freed context stays a defect of the shim.
+   * - B3
+     - d_cosim takes the model's ports in the order of Verilator's header, grouped by width, not
+       in the order of the module, so a deck written from the module crossed RST_N with WE.
+     - serious
+     - The deck follows the generated header.
+     - tests/test_pattern_deck.py compares the deck's instance with Verilator's header.
+   * - B4
+     - An analog PCLK source put four breakpoints into every cycle, and with the sequencer's
+       0.3 us refresh the run had 110 costly cycles, over 8 minutes on one core.
+     - moderate
+     - PCLK inside the model, and the bench refreshes every 1 us (five refreshes in the run).
+     - Pattern bench, section Run time. The 0.3 us interval is covered by the Icarus tests only.
+   * - B5
+     - A read of '1' lifts its floating RBL by 88 mV to 149 mV at the corners and by 168 mV at
+       one crossing, not the few mV the plan expects from WWL release and WBL edges.
+     - moderate
+     - None needed: the sense trip point is 0.38 V or more. The peak falls on checkerboard reads,
+       where both neighbouring RBLs rise, and the figure is printed by every run.
+     - rbl_disturbance_mv (Pattern bench, section RBL disturbance).
+   * - B6
+     - At two crossings a device passes the 1.5 V rating: 1.5007 V in a write wordline level
+       shifter at ss, 1.08 V, -55 C, and 1.5095 V in a sense inverter at ff with wcs resistors.
+     - serious
+     - Not mended yet.
+     - crossings:slow_cold and crossings:passives_against_transistors on signoff/pending.
+   * - B7
+     - At ff, 1.08 V, 125 C VPARK settles in 380 ns after a bitline step, longer than the 160 ns
+       hold-off G.
+     - moderate
+     - Not resized yet. The pattern bench shows no error at that crossing.
+     - crossings:fast_hot_low_supply on signoff/pending.

@@ -257,6 +257,20 @@ def test_user_reads_issued_and_planned_agree(run):
     assert len(events.writes) == log.end["writes"] == WRITES
 
 
+def test_post_script_reads_the_same_log(run, log_text, tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import pattern
+    finally:
+        sys.path.pop(0)
+    _, log = run
+    path = tmp_path / "run.log"
+    path.write_text("".join(PREFIX + line + "\n" for line in log_text.splitlines()))
+    reads = pattern.read_log(path)
+    assert [(read.index, read.cycle, read.row, read.kind, read.expect, read.mask, read.rdata) for read in reads] == \
+        [(read.index, read.cycle, read.row, read.kind, read.expect, read.mask, read.rdata) for read in log.reads]
+
+
 def test_user_reads_return_expected_words(run):
     _, log = run
     assert mismatches(log) == []

@@ -38,7 +38,10 @@ by the package registry, so none is replaced.
 The project needs the `signoff` command. `make signoff` runs `signoff run signoff/gc_array.toml`,
 which judges the layouts in build/ against the locked specification in signoff/. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Everything that is still open stands in
-signoff/pending, one row each with its reason, and CI prints that list after every run.
+signoff/pending, one row each with its reason, and CI prints that list after every run. The
+crossings of the corners are run outside CI with
+`signoff sim signoff/crossings.toml BENCH --corner NAME`, whose rows are all stretch rows
+(Pattern bench, section Crossings).
 
 ## Study
 
@@ -49,7 +52,8 @@ as extracted and once with the storage-node capacitor priced by the kit's OpenRC
 extracted block, which writes and reads back words 0 and 15 through the block's own drivers and
 sense path at each corner (Periphery, section Directed check). Last, the park study compares the
 extracted park generator's level error and mismatch spread with a hand estimate (Park generator,
-section Hand comparison). CI runs it after the build.
+section Hand comparison). CI runs it beside `signoff run`, after `make study-extract` has written
+the extracted netlists, and fails when it fails.
 
 ## Layout
 
