@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stress import TERMINALS, StressError, parse, read_voltages, stress
+from stress import StressError, describe, parse, read_voltages, stress
 
 LOG = "run.log"
 PREFIX = "checker: "
@@ -270,8 +270,7 @@ def main(argv=None):
         print(f"highest RBL on a read of '1': {read}, xdut.rbl{bit} at {peak * 1e3:.6g} mV")
     else:
         print("RBL disturbance not measured: no read expects a known '1'")
-    print(f"stress device: {device.name} {device.model}, {TERMINALS[low]} ({device.nodes[low]}) to "
-          f"{TERMINALS[high]} ({device.nodes[high]}), {volts:.6g} V at {time[index] * 1e9:.6g} ns")
+    print(describe(device, volts, low, high, time[index]))
     for read, bit, expected, reasons in errors[:ERRORS_SHOWN]:
         print(f"bit error: {read}, bit {bit} expects {expected}, {', '.join(reasons)}")
     if len(errors) > ERRORS_SHOWN:

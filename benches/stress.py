@@ -209,6 +209,12 @@ def stress(devices, voltages):
     return worst
 
 
+def describe(device, volts, low, high, when):
+    """The line that names the worst device, its two terminals and the time, in seconds, of its figure."""
+    return (f"stress device: {device.name} {device.model}, {TERMINALS[low]} ({device.nodes[low]}) to "
+            f"{TERMINALS[high]} ({device.nodes[high]}), {volts:.6g} V at {when * 1e9:.6g} ns")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="raw file name inside the run folder")
@@ -228,8 +234,7 @@ def main(argv=None):
         sys.exit("stress: " + str(error).replace("\n", " "))
 
     print(f"stress_v = {volts:.6g}")
-    print(f"stress device: {device.name} {device.model}, {TERMINALS[low]} ({device.nodes[low]}) to "
-          f"{TERMINALS[high]} ({device.nodes[high]}), {volts:.6g} V at {time[index] * 1e9:.6g} ns")
+    print(describe(device, volts, low, high, time[index]))
 
 
 if __name__ == "__main__":

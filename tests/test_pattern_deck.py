@@ -79,13 +79,25 @@ def seconds(text):
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
-def test_capture_lead_follows_the_deck():
+def post_script():
     sys.path.insert(0, str(ROOT / "benches"))
     try:
         import pattern
     finally:
         sys.path.pop(0)
+    return pattern
+
+
+def test_capture_lead_follows_the_deck():
+    pattern = post_script()
     text = DECK.read_text()
     delay = seconds(re.search(r"d_cosim simulation=\S+ delay=(\S+)", text)[1])
     fall = seconds(re.search(r"dac_bridge\([^)]*t_fall=(\S+?)\)", text)[1])
     assert math.isclose(pattern.CAPTURE_LEAD, delay + fall / 2, rel_tol=1e-9)
+
+
+def test_capture_thresholds_follow_the_deck():
+    pattern = post_script()
+    low, high = re.search(r"from_block adc_bridge\(in_low=\{(\S+) \* vdd\} in_high=\{(\S+) \* vdd\}",
+                          DECK.read_text()).groups()
+    assert (float(low), float(high)) == (pattern.LOW_FRACTION, pattern.HIGH_FRACTION)
