@@ -35,7 +35,7 @@ phase, so both ports can work in one cycle.
      - the read row rises
      - falls
    * - WE, DIN
-     - rise and take the data for a write, WE falls otherwise
+     - rise and take the data for a write, WE falls otherwise (but see held cycles below)
      - held
      - may change again
    * - RDATA, RVALID
@@ -47,9 +47,14 @@ WWL_EN falls at n.5, half a cycle before WE or DIN can move, so the bitlines nev
 write wordline is on (design review, row 7). Back-to-back writes of opposite data to two rows
 therefore leave the first row alone. No bitline moves in a sense phase, where it would couple into
 a floating read bitline. A cycle without a read keeps RBL_DIS high throughout, so the read
-bitlines stay discharged, and a cycle without a write keeps WE low, so the write bitlines stay at
+bitlines stay discharged, and a cycle without an access keeps WE low, so the write bitlines stay at
 VPARK. At 20 ns a cycle, the sense phase of 10 ns must hold the RWL driver, the access and the
 capture of DOUT.
+
+When G is above 0, a read that runs in the cycle right after a write, without a write of its own,
+keeps WE high for that cycle. The write bitlines then stay on the last written data, with no
+wordline on, and WE falls a cycle later. We call this a held cycle. It lets a read follow the last
+write of a stream without running in the hold-off. With G = 0 no cycle is held.
 
 Ports
 -----
@@ -77,7 +82,8 @@ Ports
      - a write offered now is accepted at the next cycle start
    * - R_READY
      - output
-     - a read offered now is accepted at the next cycle start
+     - a read offered now is accepted at the next cycle start. High in every write cycle, low during
+       a refresh, for G_START after reset, for G cycles after WE falls and in a held cycle
    * - RDATA[15:0], RVALID
      - output
      - read data, valid while RVALID is high
@@ -104,13 +110,17 @@ Ports
      - 300000
      - time from one row's refresh to the next row's, in ps
    * - HOLDOFF
-     - 8
-     - G, cycles without a read after WE falls and after reset
+     - 0
+     - G, cycles without a read from the one in which WE falls
+   * - START_HOLDOFF_PS
+     - 210000
+     - G_START, time without a read after reset, rounded up to whole cycles (11 at 20 ns)
 
-The default interval refreshes each row every 4.8 us, or 4.96 us when every refresh waits the
-whole G, inside the 5 us retention row of the specification. The default G comes from the park generator's step response (Park generator,
-section Step response), which settles within 6 cycles after a write and starts within 8 at ss and
-0.9 V.
+The default interval refreshes each row every 4.8 us, inside the 5 us retention row of the
+specification. G = 0 is the smallest value at which a read in the first sense phase after a write
+meets both bounds of the architecture at tt, ss, ff and 0.9 V, with the park generator's reservoir
+in place (Pattern bench, section Read after a write). G_START covers the park generator's start-up
+to 2 mV, 202 ns at ss and 0.9 V (Park generator, section Step response).
 
 Driving the macro without this RTL
 ----------------------------------
@@ -135,22 +145,26 @@ R_READY. A request that is not accepted must be held, with its address and data,
 W_READY and R_READY are registered and change only at cycle starts. A read and a write may be
 accepted at the same edge.
 
-Reads wait G cycles after WE falls, while VPARK and the parked bitlines recover. Since the cycle
-in which a write is offered may be the last one, R_READY is low in every write cycle when G is
-greater than 0. A read joins a write only when both are accepted at the same edge after G quiet
-cycles.
+No read runs in the G cycles from the one in which WE falls, while VPARK and the parked bitlines
+recover. Back-to-back writes keep WE high and park nothing, so R_READY stays high in every write
+cycle and a read offered during a stream of writes is accepted at the next cycle start, beside the
+next write. If the stream has ended there and G is above 0, that cycle is held (section The cycle),
+R_READY is low in it, and the count starts when WE falls after it. A read and a write may be
+accepted at the same edge whenever both readies are high.
 
 A refresh falls due every INTERVAL = REFRESH_INTERVAL_PS / CYCLE_PS cycles, rounded down. The
 sequencer then reads the next row (cycle A) and writes it back (cycle B), taking the rows in turn
 from 0 to 15. The refresh read obeys the same wait as a user read, so that a write just before a
-refresh can't turn a misread into a stored error (design review, row 18). A refresh therefore
-starts up to G cycles after it falls due, and each row is refreshed every 16 INTERVAL cycles,
-give or take G. W_READY and R_READY are low in the cycle before a refresh falls due, in every cycle
+refresh can't turn a misread into a stored error (design review, row 18). A refresh that falls
+due right after a write runs at once, in a held cycle when G is above 0, and one that falls due in
+the hold-off waits for its end. A refresh therefore starts up to G cycles after it falls due, and
+each row is refreshed every 16 INTERVAL cycles, give or take G. W_READY and R_READY are low in the cycle before a refresh falls due, in every cycle
 while it waits and in A, so no request is accepted at the start of A or B and no new write
 lengthens the wait. A user write to the refreshed row therefore lands after the write-back and is
-never overwritten or lost. The write-back starts a new wait for reads, and the refresh read does
-not raise RVALID. The interval must be G + 3 cycles or more, so that a refresh, its wait and one
-user cycle fit, and a shorter one fails at elaboration.
+never overwritten or lost. The write-back is a write, so it starts a new wait for reads only if WE
+falls after it, and the refresh read does not raise RVALID. The interval must be G + 3 cycles or
+more, so that a refresh, its wait and one user cycle fit, and G_START + 3 cycles or more, so that
+the first refresh falls due after the start-up. A shorter one fails at elaboration.
 
 Reset
 -----
@@ -158,7 +172,8 @@ Reset
 RST_N low clears WWL_EN and RWL_EN and sets RBL_DIS and PARK_EN at once. WE and DIN hold at the
 first PCLK edge after RST_N falls and clear at the second, at least half a cycle after the
 enables, so no row that was being written takes the park level. After RST_N rises, the third PCLK
-edge starts the first cycle, which accepts nothing, and reads then wait G cycles. PARK_EN stays
+edge starts the first cycle, which accepts nothing. Reads, the refresh read included, then wait
+G_START, which has a counter of its own, and at least G cycles, since reset drops WE. PARK_EN stays
 high, so the park generator runs from reset on.
 
 Tests
@@ -195,17 +210,26 @@ reference schedule of the phases, the readies, RVALID and the refreshes.
      - a user write to the refreshed row offered in the cycle before the refresh, during its read
        and during its write-back, landing after the write-back each time
    * - hold-off
-     - the first read after a write and after reset runs G cycles after WE falls, for G = 0, 1 and
-       3, and a refresh that falls due just after a write waits out the hold-off
+     - the first read after reset runs after G_START (0, 1, 7 and 8 cycles, from 0 ps to 160 ns,
+       one just past a cycle) or G; a read offered in a write's cycle runs in the next, held when G
+       is above 0; a read offered as WE falls runs G cycles later; for G = 0, 1 and 3
+   * - reads in a write stream
+     - a read offered during a 20-write stream is taken at the next cycle start, a read is taken in
+       every cycle of a 10-write stream of opposite data, and a read after the last write is held
+       and the next one waits G, for G = 0, 2 and 8
+   * - refresh after a write
+     - a refresh that falls due right after a write runs at once, held when G is above 0, and one
+       that falls due as WE falls waits out the hold-off
    * - streamed writes
-     - writes offered every cycle, with W_READY low while each refresh waits
+     - writes offered every cycle, each refresh running at once in the stream, with W_READY low
+       from the cycle before it falls due to its read
    * - reset
      - RST_N during a write-back: the enables clear at once and WE and DIN a PCLK period later
    * - refresh order
      - rows refreshed in turn, each written back with its own data
    * - elaboration
-     - an interval one cycle short of G + 3 fails to elaborate and G + 3 elaborates, for G = 0, 2
-       and 8
+     - an interval one cycle short of G + 3 or G_START + 3 fails to elaborate and one of exactly
+       that elaborates, and a negative G or G_START fails
 
 ``python -m arnica_cells.rtl_check --top gc_sequencer --ports WWL_EN,RWL_EN --clock PCLK
 rtl/*.v`` synthesises the RTL with Yosys into its generic cells and checks that every bit of the

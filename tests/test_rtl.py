@@ -19,7 +19,7 @@ INHERITED = re.compile(r": warning: timescale for \w+ inherited from another fil
 DONE = re.compile(r"DONE (\d+) passed (\d+) failed")
 
 QUIET = {"INTERVAL_PS": 10_000_000}
-SHORT = {"INTERVAL_PS": 100_000}
+SHORT = {"INTERVAL_PS": 100_000, "START_HOLDOFF_PS": 40_000}
 MIXES = {
     "defaults": {},
     "short_holdoff_2": {**SHORT, "HOLDOFF": 2},
@@ -128,11 +128,12 @@ def test_write_through_returns_new_data(tmp_path, defines):
 
 @pytest.mark.parametrize("offer", [-1, 0, 1], ids=["before_refresh_read", "during_refresh_read", "during_write_back"])
 def test_write_to_refreshed_row_lands_after_write_back(tmp_path, offer):
-    defines = {"INTERVAL_PS": 200_000, "HOLDOFF": 2, "OFFER": offer}
+    defines = {"INTERVAL_PS": 200_000, "HOLDOFF": 2, "START_HOLDOFF_PS": 60_000, "OFFER": offer}
     assert simulate(BENCHES / "tb_refresh_write.v", tmp_path, defines) == []
 
 
-@pytest.mark.parametrize("defines", [{"INTERVAL_PS": 60_000, "HOLDOFF": 0}, {"INTERVAL_PS": 80_000, "HOLDOFF": 0},
+@pytest.mark.parametrize("defines", [{"INTERVAL_PS": 60_000, "HOLDOFF": 0, "START_HOLDOFF_PS": 0},
+                                     {"INTERVAL_PS": 80_000, "HOLDOFF": 0, "START_HOLDOFF_PS": 20_000},
                                      {**SHORT, "HOLDOFF": 2}, {}],
                          ids=["interval_3_holdoff_0", "interval_4_holdoff_0", "interval_5_holdoff_2", "defaults"])
 def test_every_row_refreshed_in_turn(tmp_path, defines):
@@ -143,7 +144,7 @@ def test_every_row_refreshed_in_turn(tmp_path, defines):
 @pytest.mark.parametrize("holdoff", [0, 2, 8])
 @pytest.mark.parametrize("spare_ps, elaborates", [(-1, False), (0, True)], ids=["holdoff_plus_2_cycles", "holdoff_plus_3_cycles"])
 def test_refresh_interval_below_holdoff_plus_three_cycles_fails_elaboration(tmp_path, holdoff, spare_ps, elaborates):
-    defines = {"INTERVAL_PS": (holdoff + 3) * 20_000 + spare_ps, "HOLDOFF": holdoff}
+    defines = {"INTERVAL_PS": (holdoff + 3) * 20_000 + spare_ps, "HOLDOFF": holdoff, "START_HOLDOFF_PS": 0}
     result, program = build(BENCHES / "tb_phases.v", tmp_path, defines)
     assert (result.returncode == 0) == elaborates, result.stderr
     assert program.is_file() == elaborates
@@ -158,35 +159,71 @@ def test_negative_holdoff_fails_elaboration(tmp_path, holdoff, elaborates):
     assert ("gc_sequencer_holdoff_below_zero" in result.stderr) != elaborates
 
 
+@pytest.mark.parametrize("start_ps, elaborates", [(-1, False), (0, True)])
+def test_negative_start_holdoff_fails_elaboration(tmp_path, start_ps, elaborates):
+    result, program = build(BENCHES / "tb_phases.v", tmp_path, {"START_HOLDOFF_PS": start_ps})
+    assert (result.returncode == 0) == elaborates, result.stderr
+    assert program.is_file() == elaborates
+    assert ("gc_sequencer_start_holdoff_below_zero" in result.stderr) != elaborates
+
+
+@pytest.mark.parametrize("start_holdoff", [0, 8])
+@pytest.mark.parametrize("spare_ps, elaborates", [(-1, False), (0, True)],
+                         ids=["start_holdoff_plus_2_cycles", "start_holdoff_plus_3_cycles"])
+def test_refresh_interval_below_start_holdoff_plus_three_cycles_fails_elaboration(tmp_path, start_holdoff, spare_ps,
+                                                                                    elaborates):
+    defines = {"INTERVAL_PS": (start_holdoff + 3) * 20_000 + spare_ps, "HOLDOFF": 0,
+               "START_HOLDOFF_PS": start_holdoff * 20_000}
+    result, program = build(BENCHES / "tb_phases.v", tmp_path, defines)
+    assert (result.returncode == 0) == elaborates, result.stderr
+    assert program.is_file() == elaborates
+    assert ("gc_sequencer_refresh_interval_shorter_than_start_holdoff_plus_three_cycles" in result.stderr) != elaborates
+
+
 # hold-off and reset
 
+# G_START is a time rounded up to whole cycles of 20 ns
 @pytest.mark.parametrize("holdoff", [0, 1, 3])
-def test_reads_wait_holdoff_after_write_and_after_reset(tmp_path, holdoff):
-    assert simulate(BENCHES / "tb_holdoff.v", tmp_path, {**QUIET, "HOLDOFF": holdoff}) == []
+@pytest.mark.parametrize("start_ps, start_cycles", [(0, 0), (20_000, 1), (140_000, 7), (140_001, 8), (160_000, 8)])
+def test_reads_wait_holdoff_after_write_and_after_reset(tmp_path, holdoff, start_ps, start_cycles):
+    defines = {**QUIET, "HOLDOFF": holdoff, "START_HOLDOFF_PS": start_ps, "START_CYCLES": start_cycles}
+    assert simulate(BENCHES / "tb_holdoff.v", tmp_path, defines) == []
+
+
+@pytest.mark.parametrize("holdoff", [0, 2, 8])
+def test_read_offered_in_write_stream_runs_at_next_cycle_start(tmp_path, holdoff):
+    assert simulate(BENCHES / "tb_stream_read.v", tmp_path, {**QUIET, "HOLDOFF": holdoff}) == []
 
 
 REFRESH_MIXES = {
-    "interval_10_holdoff_2": {"INTERVAL_PS": 200_000, "HOLDOFF": 2},
+    "interval_10_holdoff_2": {"INTERVAL_PS": 200_000, "HOLDOFF": 2, "START_HOLDOFF_PS": 60_000},
     "interval_5_holdoff_2": {**SHORT, "HOLDOFF": 2},
     "defaults": {},
 }
 
 
 @pytest.mark.parametrize("defines", REFRESH_MIXES.values(), ids=REFRESH_MIXES.keys())
-def test_refresh_read_waits_holdoff_after_write(tmp_path, defines):
+def test_refresh_read_runs_after_write_and_waits_holdoff_after_we_falls(tmp_path, defines):
     assert simulate(BENCHES / "tb_refresh_holdoff.v", tmp_path, defines) == []
 
 
-@pytest.mark.parametrize("defines", [*REFRESH_MIXES.values(), {"INTERVAL_PS": 60_000, "HOLDOFF": 0}],
+@pytest.mark.parametrize("defines", [*REFRESH_MIXES.values(), {"INTERVAL_PS": 60_000, "HOLDOFF": 0, "START_HOLDOFF_PS": 0}],
                          ids=[*REFRESH_MIXES.keys(), "interval_3_holdoff_0"])
-def test_streamed_writes_wait_while_refresh_waits_out_holdoff(tmp_path, defines):
+def test_refresh_in_write_stream_runs_at_once_and_holds_writes(tmp_path, defines):
     assert simulate(BENCHES / "tb_refresh_stream.v", tmp_path, defines) == []
 
 
 @pytest.mark.parametrize("reset_at", ["3.0", "9.5"], ids=["early_in_discharge", "just_before_sense"])
 def test_reset_during_write_back_clears_wordline_first(tmp_path, reset_at):
-    defines = {"INTERVAL_PS": 200_000, "HOLDOFF": 2, "RESET_AT": reset_at}
+    defines = {"INTERVAL_PS": 200_000, "HOLDOFF": 2, "START_HOLDOFF_PS": 60_000, "RESET_AT": reset_at}
     assert simulate(BENCHES / "tb_reset.v", tmp_path, defines) == []
+
+
+# A listed miss, design review row H5 and rtl:sequencer:reset_refresh_order on signoff/pending:
+# reset restarts the refresh at row 0, so row 15 waits about two periods
+@pytest.mark.xfail(strict=True, reason="reset restarts the refresh at row 0 (design review, row H5)")
+def test_reset_keeps_every_row_within_one_refresh_period(tmp_path):
+    assert simulate(BENCHES / "tb_reset_refresh.v", tmp_path) == []
 
 
 # the harness itself

@@ -36,12 +36,17 @@ defparam sequencer.REFRESH_INTERVAL_PS = `INTERVAL_PS;
 `ifdef HOLDOFF
 defparam sequencer.HOLDOFF = `HOLDOFF;
 `endif
+`ifdef START_HOLDOFF_PS
+defparam sequencer.START_HOLDOFF_PS = `START_HOLDOFF_PS;
+`endif
 
 integer interval;
 integer holdoff;
+integer start_holdoff;
 initial begin
     interval = sequencer.INTERVAL;
     holdoff = sequencer.HOLDOFF;
+    start_holdoff = sequencer.HOLDOFF_START;
 end
 
 initial begin
@@ -327,23 +332,38 @@ endtask
 
 // Whole-record checks
 
-// Reference refresh schedule from the user writes alone. A refresh read starts at the first cycle,
-// at or after it falls due, that is clear of the hold-off, and reset counts as WE falling at 0.0.
-reg planned_read [0:CYCLES-1];
-reg planned_wait [0:CYCLES-1];
+// Reference schedule from the user requests alone. No read runs in the first start_holdoff cycles,
+// nor with WE low in the holdoff cycles from the one in which WE falls; reset counts as WE falling
+// in cycle 0. A read in the cycle after a write, without a write of its own, keeps WE high when
+// holdoff is above 0. A refresh read starts at the first cycle, at or after it falls due, in which a
+// read may run.
+reg planned_read  [0:CYCLES-1];
+reg planned_wait  [0:CYCLES-1];
+reg planned_we    [0:CYCLES-1];
+reg planned_held  [0:CYCLES-1];
+reg planned_clear [0:CYCLES-1];     // the hold-off lets a read run in the next cycle
 task plan_refreshes;
     integer n, clear;
-    reg     waiting;
+    reg     waiting, wrote, we_before, writes;
     begin
         clear = holdoff;
         waiting = 1'b0;
+        wrote = 1'b0;
+        we_before = 1'b0;
         for (n = 0; n < cycle; n = n + 1) begin
+            writes = user_write[n] || (n > 0 && planned_read[n - 1]);
             waiting = waiting || falls_due(n);
-            planned_read[n] = waiting && n >= clear && !(n > 0 && planned_read[n - 1]);
+            planned_read[n] = waiting && !(n > 0 && planned_read[n - 1]) && n >= start_holdoff
+                && (wrote || (!we_before && n >= clear));
             waiting = waiting && !planned_read[n];
             planned_wait[n] = waiting;
-            if (user_write[n] || (n > 0 && planned_read[n - 1]))
-                clear = n + 1 + holdoff;
+            planned_held[n] = holdoff > 0 && wrote && !writes && (planned_read[n] || user_read[n]);
+            planned_we[n] = writes || planned_held[n];
+            if (we_before && !planned_we[n])
+                clear = n + holdoff;
+            planned_clear[n] = writes || (!planned_we[n] && n + 1 >= clear);
+            wrote = writes;
+            we_before = planned_we[n];
         end
     end
 endtask
@@ -352,7 +372,7 @@ endtask
 integer refreshes;
 integer first_refresh;
 task check_record(input string prefix);
-    integer   n, last_write, due_cycle, bad_phase, bad_ready, bad_valid, bad_plan, bad_schedule;
+    integer   n, due_cycle, bad_phase, bad_ready, bad_valid, bad_plan, bad_schedule;
     reg       writes, ready_w, ready_r, valid, ok;
     reg [15:0] write_bits, read_bits, data;
     string    phase_case, ready_case, valid_case, plan_case, schedule_case;
@@ -363,10 +383,10 @@ task check_record(input string prefix);
         for (n = 0; n < cycle; n = n + 1) begin
             writes = user_write[n] || refresh_read(n - 1);
             write_bits = user_write[n] ? 16'd1 << user_write_row[n] : writes ? rwl_at[2 * n - 1] : 16'd0;
-            data = user_write[n] ? user_write_data[n] : writes ? dout_at[2 * n - 1] : din_at[2 * n];
+            data = user_write[n] ? user_write_data[n] : writes ? dout_at[2 * n - 1] : n > 0 ? din_at[2 * n - 1] : din_at[2 * n];
             read_bits = user_read[n] ? 16'd1 << user_read_row[n] : rwl_at[2 * n + 1];
             ok = !(user_write[n] && refresh_read(n - 1))
-                && we_at[2 * n] === writes && we_at[2 * n + 1] === writes
+                && we_at[2 * n] === planned_we[n] && we_at[2 * n + 1] === planned_we[n]
                 && din_at[2 * n] === data && din_at[2 * n + 1] === data
                 && wwl_at[2 * n] === write_bits && wwl_at[2 * n + 1] === 16'd0
                 && rwl_at[2 * n] === 16'd0 && rwl_at[2 * n + 1] === read_bits
@@ -384,15 +404,11 @@ task check_record(input string prefix);
               $sformatf("%0d cycles differ, first %0s", bad_phase, phase_case));
 
         // Both readies are low in the cycle before a refresh falls due, while it waits and during
-        // its read. R_READY also waits holdoff cycles after a write, write-backs included, and
-        // after reset.
+        // its read. R_READY is also low where the next cycle may not read.
         bad_ready = 0;
-        last_write = -1;
         for (n = 0; n + 1 < cycle; n = n + 1) begin
-            if (user_write[n] || (n > 0 && planned_read[n - 1]))
-                last_write = n;
             ready_w = !(falls_due(n + 1) || planned_wait[n] || planned_read[n]);
-            ready_r = ready_w && (last_write < 0 ? n >= holdoff - 1 : n - last_write >= holdoff);
+            ready_r = ready_w && n + 1 >= start_holdoff && planned_clear[n];
             ok = w_ready_at[2 * n] === ready_w && w_ready_at[2 * n + 1] === ready_w
                 && r_ready_at[2 * n] === ready_r && r_ready_at[2 * n + 1] === ready_r;
             if (!ok && bad_ready == 0)

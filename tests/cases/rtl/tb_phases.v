@@ -29,8 +29,9 @@ module tb;
         check(we_fell - wwl_fell == 10.0, "write: WE falls one PCLK period after WWL_EN",
               $sformatf("WWL_EN fell at %0.3f ns, WE at %0.3f ns", wwl_fell, we_fell));
 
-        // read of row 5, at least three cycles clear of the write
-        idle(1);
+        // read of row 5, at least three cycles clear of the write and clear of a refresh
+        wait_refresh;
+        idle(2);
         read(5, data);
         n = read_cycle;
         idle(2);
@@ -42,8 +43,9 @@ module tb;
         expect_trace("read: RVALID high in cycle n+1", S_RVALID, n, 8'b00001100, 1, 0);
         expect_trace("read: RDATA takes DOUT at (n+1).0", S_RDATA, n, 8'b00001111, 16'ha5a5, 16'h0000);
 
-        // write and read of row 9 accepted together
-        idle(1);
+        // write and read of row 9 accepted together, clear of a refresh write-back
+        wait_refresh;
+        idle(2);
         write_read(9, 16'h3c3c, 9, data);
         n = read_cycle;
         idle(2);

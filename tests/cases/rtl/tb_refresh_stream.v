@@ -1,4 +1,5 @@
-// Writes offered in every cycle, so that each refresh falls due just after one is accepted
+// Writes offered in every cycle, so that each refresh falls due just after one is accepted and
+// runs at once
 `timescale 1ns/1ps
 
 module tb;
@@ -33,10 +34,10 @@ module tb;
                 read_at = due_at;
                 while (read_at < cycle && !refresh_read(read_at))
                     read_at = read_at + 1;
-                ok = read_at == due_at + holdoff;
+                ok = read_at == due_at && we_at[2 * read_at] === (holdoff > 0) && we_at[2 * read_at + 1] === (holdoff > 0);
                 if (!ok && bad_wait == 0)
-                    wait_case = $sformatf("refresh due in cycle %0d after a write, read in cycle %0d with G %0d",
-                                          due_at, read_at, holdoff);
+                    wait_case = $sformatf("refresh due in cycle %0d after a write, read in cycle %0d with WE %b and G %0d",
+                                          due_at, read_at, we_at[2 * read_at], holdoff);
                 bad_wait = bad_wait + !ok;
 
                 ok = 1'b1;
@@ -66,7 +67,7 @@ module tb;
                 due_at = write_cycle + 1;
         end
 
-        check(bad_wait == 0, "a refresh falling due just after a write starts exactly G cycles later", wait_case);
+        check(bad_wait == 0, "a refresh falling due just after a write starts at once, keeping WE high when G > 0", wait_case);
         check(bad_ready == 0, "W_READY stays low from the cycle before the refresh falls due to its read", ready_case);
         check(bad_back == 0, "the refresh reads its row and writes the old data back", back_case);
         check(bad_land == 0, "the write held meanwhile runs in the cycle after the write-back", land_case);
