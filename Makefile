@@ -41,7 +41,7 @@ study: study-extract
 	$(MAKE) study-runs
 
 study-extract: $(VIEWS)
-	signoff extract signoff/gc_array.toml gc_tile gc_matrix_16x16 rbl_sense park_gen gc_array_16x16
+	signoff extract signoff/gc_array.toml gc_tile gc_matrix_16x16 rbl_sense wbl_driver park_gen gc_array_16x16
 
 # The runs read build/extracted and write build/study only, so they may go on beside signoff run.
 study-runs:

@@ -26,6 +26,13 @@ CAPTURE_LEAD = 0.15e-9
 
 READ = re.compile(r"read (\d+) cycle (\d+) row (\d+) (user|refresh) "
                   r"expect ([0-9a-f]{4}) mask ([0-9a-f]{4}) rdata ([0-9a-f]{4}|none)")
+STEP = re.compile(r"step ([a-z]+) cycle \d+")
+
+# Cases of the program whose two reads of word 0, one in the first sense phase after a write of word
+# 15 and one after idle cycles, size the hold-off G: a read of '1' after an all-'0' write, and a read
+# of '0' after an all-'1' write.
+AFTER_ZEROS = "g"
+AFTER_ONES = "h"
 END = re.compile(r"end reads (\d+) user (\d+) refresh (\d+) issued (\d+) planned (\d+) writes (\d+) cycles (\d+)")
 
 
@@ -42,6 +49,7 @@ class Read:
     expect: int
     mask: int
     rdata: int | None
+    step: str | None = None
 
     def __str__(self):
         return f"read {self.index} cycle {self.cycle} row {self.row} {self.kind}"
@@ -67,12 +75,15 @@ def read_log(path):
     reads = []
     end = None
     lines = 0
+    step = None
     for number, line in checker_lines(text):
         lines += 1
         where = f"{path.name}:{number}"
         if end is not None:
             raise PatternError(f"{where}: line after the end line")
         if line == "step" or line.startswith("step "):
+            match = STEP.fullmatch(line)
+            step = match.group(1) if match else None
             continue
 
         match = READ.fullmatch(line)
@@ -86,7 +97,7 @@ def read_log(path):
             if (kind == "user") != (rdata != "none"):
                 raise PatternError(f"{where}: {kind} read with rdata {rdata}")
             reads.append(Read(index, cycle, row, kind, int(expect, 16), int(mask, 16),
-                              None if rdata == "none" else int(rdata, 16)))
+                              None if rdata == "none" else int(rdata, 16), step))
             continue
 
         match = END.fullmatch(line)
@@ -208,6 +219,48 @@ def measure(reads, time, voltages, vdd):
     return errors, zeros, ones, missing
 
 
+def case_reads(reads, step, expect):
+    """The two user reads of a hold-off case, the one after the write first, or None where the log
+    has no such step."""
+    found = [read for read in reads if read.step == step and read.kind == "user"]
+    if not found and not any(read.step == step for read in reads):
+        return None
+    if len(found) != 2 or any(read.row != 0 or read.expect != expect or read.mask != 0xFFFF for read in found):
+        raise PatternError(f"step {step} holds {len(found)} user reads, not two of row 0 expecting {expect:04x}")
+    return found
+
+
+def worst_of(entries, read):
+    """The largest figure over the bits of one read, or None where no bit gave one."""
+    return max((entry[0] for entry in entries if entry[1] is read), default=None)
+
+
+def holdoff_figures(reads, zeros, ones, missing):
+    """Figures of the hold-off cases by name, and notes on those not measured."""
+    figures, notes = {}, []
+    after_zeros = case_reads(reads, AFTER_ZEROS, 0xFFFF)
+    after_ones = case_reads(reads, AFTER_ONES, 0x0000)
+    if after_zeros is None:
+        notes.append(f"RBL after a write not measured: the log has no step {AFTER_ZEROS}")
+    elif missing:
+        notes.append("RBL after a write not measured: the raw file holds no xdut.rbl node")
+    else:
+        for name, read in zip(("rbl_after_write_mv", "rbl_after_idle_mv"), after_zeros):
+            peak = worst_of(ones, read)
+            if peak is not None:
+                figures[name] = peak * 1e3
+    if after_ones is None:
+        notes.append(f"access after a write not measured: the log has no step {AFTER_ONES}")
+    else:
+        for name, read in zip(("access_after_write_ns", "access_after_idle_ns"), after_ones):
+            access = worst_of(zeros, read)
+            if access is None:
+                notes.append(f"{name} not measured: no bit of {read} took DOUT through VDD/2")
+            else:
+                figures[name] = access * 1e9
+    return figures, notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="raw file name inside the run folder")
@@ -235,6 +288,7 @@ def main(argv=None):
         raw = folder / args.raw
         time, voltages = read_voltages(raw)
         errors, zeros, ones, missing = measure(reads, time, voltages, vdd)
+        holdoff, holdoff_notes = holdoff_figures(reads, zeros, ones, missing)
         device, volts, low, high, index = stress(parse(folder / "run.sp"), voltages)
     except (PatternError, StressError) as error:
         sys.exit("pattern: " + str(error).replace("\n", " "))
@@ -249,6 +303,8 @@ def main(argv=None):
     print(f"stress_v = {volts:.6g}")
     if highest:
         print(f"rbl_disturbance_mv = {highest[0] * 1e3:.6g}")
+    for name, value in holdoff.items():
+        print(f"{name} = {value:.6g}")
 
     # notes for post.log
     users = sum(read.kind == "user" for read in reads)
@@ -270,6 +326,8 @@ def main(argv=None):
         print(f"highest RBL on a read of '1': {read}, xdut.rbl{bit} at {peak * 1e3:.6g} mV")
     else:
         print("RBL disturbance not measured: no read expects a known '1'")
+    for line in holdoff_notes:
+        print(line)
     print(describe(device, volts, low, high, time[index]))
     for read, bit, expected, reasons in errors[:ERRORS_SHOWN]:
         print(f"bit error: {read}, bit {bit} expects {expected}, {', '.join(reasons)}")

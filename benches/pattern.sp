@@ -1,7 +1,7 @@
 * pattern: write and read gc_array_16x16 through gc_sequencer, driven by the stimulus and checker
 
 .param vneg={vdd - 1.40}
-.csparam tstop=5.6u
+.csparam tstop=4.32u
 
 * supplies
 vvdd vdd 0 {vdd}

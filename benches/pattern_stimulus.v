@@ -1,7 +1,8 @@
 // Stimulus and read checker of the pattern bench, beside gc_sequencer.
 //
 // We hold RST_N low for a few PCLK periods and then run a fixed program of user writes and reads
-// through the sequencer's handshake, ending with the design-review cases. Every output moves on a
+// through the sequencer's handshake, ending with the design-review cases and the reads that size
+// the hold-off G. Every output moves on a
 // falling edge of PCLK, so d_cosim's output delay can never race a rising edge of the sequencer. A
 // reference copy of the rows follows each accepted write, and every read the array makes is checked
 // against it in a line that starts with "checker: ". The lines go to standard output, because
@@ -11,7 +12,7 @@
 module pattern_stimulus #(
     parameter integer CYCLE_PS            = 20000,
     parameter integer REFRESH_INTERVAL_PS = 300000,
-    parameter integer HOLDOFF             = 8
+    parameter integer HOLDOFF             = 0
 ) (
     input  wire        PCLK,
     input  wire        W_READY,
@@ -36,8 +37,12 @@ module pattern_stimulus #(
     // A step that waits longer than this for a refresh, a gate or the return of the user reads is
     // dropped, so a stuck run still reaches its end line and shows the miss there. A refresh read
     // comes within INTERVAL + HOLDOFF cycles of the last, its write-back one cycle later, and the
-    // reads return within two.
-    localparam integer PATIENCE = INTERVAL + HOLDOFF + 4;
+    // reads return within two. A quiet read waits for QUIET cycles with WE low as well.
+    localparam integer QUIET = 8;
+    localparam integer PATIENCE = INTERVAL + HOLDOFF + QUIET + 4;
+
+    // Writes of a stream in which every cycle also reads
+    localparam integer STREAM = 10;
 
     // Falling edges with RST_N low at power-up and in case e
     localparam integer FIRST_RESET = 2;
@@ -47,20 +52,24 @@ module pattern_stimulus #(
     localparam integer IDLE           = 0,
                        WRITE          = 1,
                        READ           = 2,
-                       WRITE_PAIR     = 3,   // write offered only when the next two starts both take writes
+                       WRITE_PAIR     = 3,   // write offered only when the next two starts are free of a refresh
                        WRITE_DUE      = 4,   // write offered to land in the cycle before a refresh falls due
                        READ_REFRESHED = 5,   // read of the row the last refresh read
                        BOTH           = 6,   // write and read offered together once both readies are high
                        RESET          = 7,   // RST_N pulled low in a refresh write-back
                        READ_RESET_ROW = 8,   // read of the row under write-back at that reset
-                       FINISH         = 9;
+                       FINISH         = 9,
+                       READ_QUIET     = 10,  // read offered once WE has been low for QUIET cycles
+                       STREAM_START   = 11;  // write and read offered only when no refresh falls due
+                                             // in the STREAM cycles that follow
 
     // Case names
     localparam integer UNNAMED = 0, INIT = 1, COUNTED = 2,
-                       CASE_A = 3, CASE_B = 4, CASE_C = 5, CASE_D = 6, CASE_E = 7, CASE_F = 8;
+                       CASE_A = 3, CASE_B = 4, CASE_C = 5, CASE_D = 6, CASE_E = 7, CASE_F = 8,
+                       CASE_G = 9, CASE_H = 10, CASE_I = 11;
 
     // Step: operation, name, write row, write data, read row
-    localparam integer STEPS = 62;
+    localparam integer STEPS = 80;
 
     function [31:0] step(input integer op, input integer name, input [3:0] write_row, input [15:0] data,
                          input [3:0] read_row);
@@ -125,8 +134,8 @@ module pattern_stimulus #(
                 51: program_step = read_step(4'd5);
                 52: program_step = read_step(4'd8);
 
-                // c: the last write before a refresh falls due
-                53: program_step = step(WRITE_DUE, CASE_C, 4'd9, 16'h5555, 4'd0);
+                // c: an all-'1' write just before the refresh of a row holding 0000
+                53: program_step = step(WRITE_DUE, CASE_C, 4'd9, 16'hffff, 4'd0);
                 54: program_step = step(READ_REFRESHED, UNNAMED, 4'd0, 16'h0000, 4'd0);
                 55: program_step = read_step(4'd9);
 
@@ -141,6 +150,31 @@ module pattern_stimulus #(
                 59: program_step = step(BOTH, CASE_F, 4'd10, 16'haaaa, 4'd9);
                 60: program_step = read_step(4'd10);
 
+                // g: a read of '1' in the first sense phase after an all-'0' write, then after idle
+                61: program_step = write_step(CASE_G, 4'd0, 16'hffff);
+                62: program_step = step(WRITE_PAIR, UNNAMED, 4'd15, 16'h0000, 4'd0);
+                63: program_step = read_step(4'd0);
+                64: program_step = step(READ_QUIET, UNNAMED, 4'd0, 16'h0000, 4'd0);
+
+                // h: a read of '0' in the first sense phase after an all-'1' write, then after idle
+                65: program_step = write_step(CASE_H, 4'd0, 16'h0000);
+                66: program_step = step(WRITE_PAIR, UNNAMED, 4'd15, 16'hffff, 4'd0);
+                67: program_step = read_step(4'd0);
+                68: program_step = step(READ_QUIET, UNNAMED, 4'd0, 16'h0000, 4'd0);
+
+                // i: a read in every cycle of a stream of writes of opposite data, some of the row
+                // written the cycle before
+                69: program_step = step(STREAM_START, CASE_I, 4'd11, 16'hffff, 4'd0);
+                70: program_step = step(BOTH, UNNAMED, 4'd12, 16'h0000, 4'd15);
+                71: program_step = step(BOTH, UNNAMED, 4'd13, 16'hffff, 4'd5);
+                72: program_step = step(BOTH, UNNAMED, 4'd14, 16'h0000, 4'd6);
+                73: program_step = step(BOTH, UNNAMED, 4'd11, 16'h0000, 4'd8);
+                74: program_step = step(BOTH, UNNAMED, 4'd12, 16'hffff, 4'd11);
+                75: program_step = step(BOTH, UNNAMED, 4'd13, 16'h0000, 4'd12);
+                76: program_step = step(BOTH, UNNAMED, 4'd14, 16'hffff, 4'd13);
+                77: program_step = step(BOTH, UNNAMED, 4'd11, 16'hffff, 4'd14);
+                78: program_step = step(BOTH, UNNAMED, 4'd12, 16'h0000, 4'd11);
+
                 default: program_step = step(FINISH, UNNAMED, 4'd0, 16'h0000, 4'd0);
             endcase
     endfunction
@@ -152,7 +186,8 @@ module pattern_stimulus #(
             planned_reads = 0;
             for (index = 0; index < steps; index = index + 1) begin
                 op = program_step(index) >> 28;
-                if (op == READ || op == READ_REFRESHED || op == BOTH || op == READ_RESET_ROW)
+                if (op == READ || op == READ_REFRESHED || op == BOTH || op == READ_RESET_ROW
+                    || op == READ_QUIET || op == STREAM_START)
                     planned_reads = planned_reads + 1;
             end
         end
@@ -179,6 +214,7 @@ module pattern_stimulus #(
     reg     sense_next;         // the next falling edge is in a sense phase
     integer cycle;              // from the first cycle 0, kept through later resets
     integer tick;               // the sequencer's tick in this cycle; a refresh falls due at 0
+    integer parked;             // cycles up to this one with WE low
 
     // Program state
     integer pc;
@@ -225,6 +261,7 @@ module pattern_stimulus #(
         sense_next = 1'b0;
         cycle = 0;
         tick = 0;
+        parked = 0;
         pc = 0;
         waited = 0;
         announced = 1'b0;
@@ -261,6 +298,9 @@ module pattern_stimulus #(
                 CASE_D:  $display("checker: step d cycle %0d", at);
                 CASE_E:  $display("checker: step e cycle %0d", at);
                 CASE_F:  $display("checker: step f cycle %0d", at);
+                CASE_G:  $display("checker: step g cycle %0d", at);
+                CASE_H:  $display("checker: step h cycle %0d", at);
+                CASE_I:  $display("checker: step i cycle %0d", at);
                 default: ;
             endcase
         end
@@ -287,6 +327,8 @@ module pattern_stimulus #(
         integer    next_pc;
         reg        slot;
         integer    due_in_two;
+        reg        stream_clear;
+        integer    ahead;
 
         now = program_step(pc);
         op = now >> 28;
@@ -349,6 +391,7 @@ module pattern_stimulus #(
             sense_next <= 1'b0;
             cycle <= cycle + 1;
             tick <= (tick + 1) % INTERVAL;
+            parked <= WE ? 0 : parked + (parked < QUIET);
 
             // A refresh read is a read wordline in a cycle without a user read
             logged = 1'b0;
@@ -372,6 +415,10 @@ module pattern_stimulus #(
             // A named step, and the end, first wait until every user read has returned
             free = !finished && ((name == UNNAMED && op != FINISH) || issued == user_reads || waited >= PATIENCE);
             due_in_two = (tick + 2) % INTERVAL;
+            stream_clear = 1'b1;
+            for (ahead = 1; ahead <= STREAM; ahead = ahead + 1)
+                if ((tick + ahead) % INTERVAL == 0)
+                    stream_clear = 1'b0;
             write_row = now[23:20];
             read_row = now[3:0];
             data = now[19:4];
@@ -426,6 +473,18 @@ module pattern_stimulus #(
                         read_row = reset_row;
                         offer_read = 1'b1;
                         next_pc = R_READY ? pc + 1 : pc;
+                    end
+                    READ_QUIET: begin
+                        // parked counts this cycle only after the edge
+                        offer_read = R_READY && !WE && parked + 1 >= QUIET;
+                        gated = !offer_read;
+                        next_pc = offer_read ? pc + 1 : pc;
+                    end
+                    STREAM_START: begin
+                        offer_write = W_READY && R_READY && stream_clear;
+                        offer_read = offer_write;
+                        gated = !offer_write;
+                        next_pc = offer_write ? pc + 1 : pc;
                     end
                     default: begin
                         DONE <= 1'b1;

@@ -9,7 +9,8 @@
 module pattern_top #(
     parameter integer CYCLE_PS            = 20000,
     parameter integer REFRESH_INTERVAL_PS = 1000000,
-    parameter integer HOLDOFF             = 8
+    parameter integer HOLDOFF             = 0,
+    parameter integer START_HOLDOFF_PS    = 210000
 ) (
     input  wire [15:0] DOUT,
     output wire [15:0] WWL_EN,
@@ -40,7 +41,8 @@ module pattern_top #(
         .RST_N(RST_N), .WEN(wen), .WADDR(waddr), .WDATA(wdata), .REN(ren), .RADDR(raddr), .DONE(DONE));
 
     gc_sequencer #(
-        .CYCLE_PS(CYCLE_PS), .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF)
+        .CYCLE_PS(CYCLE_PS), .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF),
+        .START_HOLDOFF_PS(START_HOLDOFF_PS)
     ) sequencer (
         .PCLK(PCLK), .RST_N(RST_N),
         .WEN(wen), .WADDR(waddr), .WDATA(wdata), .REN(ren), .RADDR(raddr),

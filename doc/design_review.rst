@@ -53,11 +53,11 @@ lives.
        generator has 16 um2 pair devices, 20 um2 mirror devices and 10 um2 units. Its gain is 29
        to 40, and three attempts with the 5-transistor follower reached about 50, so that part of
        the budget is not met. The mean stays within 2 mV at every signed-off corner because the
-       Vds imbalance is far below the 0.2 V assumed (Park generator, section Open-loop gain).
+       Vds imbalance is far below the 0.2 V assumed (Park generator, section Open-loop gain). The
+       architecture now budgets the mean error itself and no longer asks for the gain.
      - Done: park_error (5.17 mV worst at ff, limit 15 mV) in ``signoff run``, and the study's
        comparison of mean and sigma with their hand values (Park generator, section Hand
-       comparison). Not met: the gain of 80, on signoff/pending as
-       unbuilt:cell:park_gen:open_loop_gain.
+       comparison).
    * - 5
      - A wider write transistor can't fail retention through leakage alone.
      - serious
@@ -378,8 +378,8 @@ requirements and the plan and ran nothing. S1 was found by the sequencer's Icaru
      - A write uses the discharge phase, WWL_EN falls at mid-cycle, and WE and DIN move only at
        the next cycle's start.
      - Done: the Icarus cases of the edge order and of back-to-back opposite writes, and the
-       pattern bench's cases a and b. With G = 8 the read of case b runs G cycles after the
-       write, so a read in the very next cycle is covered by the Icarus cases only.
+       pattern bench's cases a and b. With G = 0 the read of case b runs in the cycle after the
+       write, as WE falls.
    * - 17
      - A mid-cycle RWL pulse can't come straight from a flip-flop on one clock edge.
      - serious
@@ -389,9 +389,10 @@ requirements and the plan and ran nothing. S1 was found by the sequencer's Icaru
      - After a write-back the next read ran while VPARK and the parked bitlines recovered, and at
        start-up the first read came before VPARK had settled.
      - serious
-     - R_READY is low for G cycles after WE falls and after reset. G = 8 at a 20 ns cycle, from
-       the park bench's settling and start-up at ss and 0.9 V (Park generator, section Step
-       response).
+     - R_READY is low for G cycles after WE falls and for G_START after reset. G was first 8
+       cycles, from VPARK settling to 2 mV; it is now sized from the read after a write and is 0
+       with the reservoir on VPARK (row 22). G_START is 210 ns, from the start-up at ss and 0.9 V
+       (Park generator, section Step response).
      - Done: the Icarus hold-off cases for G = 0 and G > 0, and the pattern bench's case c, a
        refresh read G cycles after the write just before it, read back without error. The park
        bench at the ff, 1.08 V, 125 C crossing settles in 380 ns, longer than G, which stands on
@@ -469,9 +470,10 @@ listed with what covers it.
      - A read of '1' lifts its floating RBL by 88 mV to 149 mV at the corners and by 168 mV at
        one crossing, not the few mV the plan expects from WWL release and WBL edges.
      - moderate
-     - None needed: the sense trip point is 0.38 V or more. The peak falls on checkerboard reads,
-       where both neighbouring RBLs rise, and the figure is printed by every run.
-     - rbl_disturbance_mv (Pattern bench, section RBL disturbance).
+     - The sense trip point is 0.38 V or more. The peak falls on checkerboard reads, where both
+       neighbouring RBLs rise, and the figure is printed by every run. The architecture now budgets
+       50 mV, which the layout must meet.
+     - rbl_disturbance_mv (Pattern bench, section RBL disturbance). Open: margins:rbl_disturbance.
    * - B6
      - At two crossings a device passes the 1.5 V rating: 1.5007 V in a write wordline level
        shifter at ss, 1.08 V, -55 C, and 1.5095 V in a sense inverter at ff with wcs resistors.
@@ -482,5 +484,118 @@ listed with what covers it.
      - At ff, 1.08 V, 125 C VPARK settles in 380 ns after a bitline step, longer than the 160 ns
        hold-off G.
      - moderate
-     - Not resized yet. The pattern bench shows no error at that crossing.
-     - crossings:fast_hot_low_supply on signoff/pending.
+     - G is no longer sized from VPARK settling (row 22). With the reservoir the read of '1' after
+       an all-'0' write there rises 0.4 mV above the same read after idle, and the pattern and park
+       benches meet every crossing row.
+     - ``signoff sim signoff/crossings.toml pattern`` and ``park`` at fast_hot_low_supply (Pattern
+       bench, section Crossings).
+
+Findings of the read hold-off review
+------------------------------------
+
+Rows 22 to 26 came from the review of the read hold-off, the margins and the run budget, which read
+the plan and the landed reports and ran nothing. Rows H2 to H6 came from a fresh review of our rule
+for the hold-off (a held cycle after the last write of a stream, and G_START with its own counter),
+which worked the cases by hand and on Icarus runs of the new sequencer. Rows H7 and H8 were found
+while the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - G can't be sized on the 50 mV RBL budget, since checkerboard reads after idle cycles already
+       reach 88 mV to 149 mV through the neighbouring RBL.
+     - serious
+     - G is sized on what a write adds: a read of '1' after an all-'0' write at most 20 mV above the
+       same read after idle, and the worst access over the corners and 0.9 V up by at most 10 % on a
+       read of '0' after an all-'1' write. The RBL budget goes to the layout (margins:rbl_disturbance).
+     - The pattern bench's cases g and h, printed as rbl_after_write_mv, rbl_after_idle_mv,
+       access_after_write_ns and access_after_idle_ns by every run (Pattern bench, section Read after
+       a write), and tests/test_pattern_bench.py.
+   * - 23
+     - The hold-off reloaded on every write, so a read offered in a stream of writes waited for the
+       whole stream, and for ever while WEN stayed high.
+     - serious
+     - G counts from the cycle in which WE falls. R_READY is high in every write cycle, and a read
+       that follows the last write of a stream runs in a held cycle when G is above 0. G_START has a
+       counter of its own.
+     - tests/test_rtl.py: a read offered in a 20-write stream taken at the next cycle start, a read
+       in every cycle of a 10-write stream, the held read after the last write, for G = 0, 2 and 8;
+       the pattern bench's case i, ten reads in ten cycles of opposite writes, at every corner.
+   * - 24
+     - No read of '0' followed an all-'1' write, and case c's write of 5555 nearly cancelled on VPARK.
+     - moderate
+     - Case h writes W15 FFFF and reads R0 holding 0000 at once and after idle, and case c writes
+       FFFF just before the refresh of a row holding a known 0000.
+     - tests/test_pattern_stimulus.py (cases c, g, h and i) and every pattern run.
+   * - 25
+     - The rating went unjudged at 0.9 V and under mismatch.
+     - serious
+     - Locked rows pattern_stress_mc, pattern_stress_0v9, hold_stress_mc and park_stress_mc.
+     - ``signoff run signoff/gc_array.toml``. The 1.45 V design value stays open as margins:stress.
+   * - 26
+     - G = 0 removes only idle cycles, so the storage-node short's three pattern runs in a row lead
+       the fault check once the park runs are short.
+     - moderate
+     - No split of the program. The step's samples share the retention runs at 27 C, the park bench
+       takes its level from an operating point, and the pattern's transient ends with its program.
+     - The timed runs of Pattern bench, section Run time.
+   * - H2
+     - The rule as first written let R_READY rise in a write cycle during the start-up, and with
+       G = 0 could be read as dropping G_START, which would bring back the start-up read of row 18.
+     - moderate
+     - R_READY needs the G_START count to have run out in every case; rtl.rst says so.
+     - tests/test_rtl.py, the hold-off case at G_START of 0 to 8 cycles and the reference schedule
+       of every testbench.
+   * - H3
+     - The rule left out that reset drops WE, so a G_START shorter than G would let a read run
+       within G cycles of that fall.
+     - minor
+     - Reset loads the G count as well, so the first read waits the longer of the two.
+     - tests/test_rtl.py, the hold-off case with G_START = 0 and G = 3.
+   * - H4
+     - G_START as a count of cycles covers the park generator's start-up only at the cycle it was
+       sized for.
+     - minor
+     - START_HOLDOFF_PS is a time, rounded up to whole cycles, as the refresh interval is.
+     - tests/test_rtl.py (140,000 ps gives 7 cycles, 140,001 ps gives 8), and the park study, which
+       fails when a start-up at any corner or at 0.9 V is longer than START_HOLDOFF_PS.
+   * - H5
+     - A reset restarts the refresh at row 0, so a reset just before row 15's turn leaves row 15
+       unrefreshed for up to twice the refresh period (9.6 us at the default 0.3 us interval,
+       against the 5 us retention row). The fault predates this change.
+     - moderate
+     - Not mended here. Keeping the row counter and its timer out of the user reset needs a
+       power-on reset apart from RST_N, which is a port change.
+     - Open: rtl:sequencer:reset_refresh_order on signoff/pending, and a listed miss in
+       tests/test_rtl.py, marked as an expected failure, which sees 9,390 ns between row 15's
+       refreshes against a period of 4,800 ns.
+   * - H6
+     - The architecture's mode table and port table, and rtl.rst, described reads with the bitlines
+       always parked and R_READY low in every write cycle.
+     - minor
+     - rtl.rst describes the held cycle and the new R_READY. The architecture lies outside this
+       project's files.
+     - Decoders and sequencer, sections The cycle and Handshake.
+   * - H7
+     - The pattern bench's access figures move by up to 21 % with the placement of its time steps,
+       more than the 10 % that sizes G. The ff read of word 0 at cycle 44 that came out 16 % slower
+       with G = 0 than any ff read with G = 8 (1.42 ns) takes 1.18 ns with fine steps, within 1 % of
+       the same read 110 ns later.
+     - moderate
+     - G's access bound is judged on fine-step runs of the reads that size it, and the bench's
+       settings are kept for the rows (Pattern bench, section Time step).
+     - The fine-step runs of Pattern bench, section Time step.
+   * - H8
+     - The planted OTA fault took the first A finger of every matched pair to the body line, and the
+       reservoir's pairs have no dummy row, so the patched build crashed and the fault could not run.
+     - moderate
+     - The patch takes the finger only in pairs with dummies, which in park_gen is the input pair it
+       was written for.
+     - The faults ota_finger_lvs and ota_finger_offset in ``signoff run``.

@@ -31,13 +31,15 @@ How the two sides meet
      - A level between the two is unknown, and the shim keeps the last known value, so the post
        script judges the analog level as well.
    * - Sequencer parameters
-     - 20 ns cycle, HOLDOFF 8, refresh every 1 us
-     - G is the product's value. The refresh interval is longer than the sequencer's 0.3 us so
-       that the run holds five refreshes instead of 27 (Run time).
+     - 20 ns cycle, HOLDOFF 0, START_HOLDOFF_PS 210000, refresh every 1 us
+     - G and G_START are the product's values. The refresh interval is longer than the
+       sequencer's 0.3 us so that the run holds four refreshes instead of 14 (Run time).
    * - Transient
-     - ``tran 10p 5.6u 0 5n``, KLU, ``xtrtol=7``
+     - ``tran 10p 4.32u 0 5n``, KLU, ``xtrtol=7``
      - XSPICE drops trtol to 1 for every deck with a code model. xtrtol keeps ngspice's usual 7,
-       as the hold and park benches have it. Time-step check below.
+       as the hold and park benches have it. Time-step check below. The run ends 20 ns after the
+       program's end line and 735 ns before the next refresh, which nobody logs, and
+       tests/test_pattern_stimulus.py checks that it falls between the two.
 
 Both Verilog parts are compiled into one model, because two Verilator models loaded into one
 ngspice share the Vlng class names and the second crashed it. The checker prints its lines with
@@ -48,9 +50,9 @@ The stimulus
 ------------
 
 The stimulus holds RST_N low for a few PCLK periods, then runs a fixed program. Each request is
-held until the sequencer accepts it, so a read offered right after a write waits out the G
-hold-off. The start cycles below are those of every run of the bench, since the digital schedule
-does not depend on the analog side.
+held until the sequencer accepts it. With G = 0 a read offered right after a write runs in the
+next cycle, in the first sense phase after WE falls. The start cycles below are those of every run
+of the bench, since the digital schedule does not depend on the analog side.
 
 .. list-table::
    :header-rows: 1
@@ -67,28 +69,45 @@ does not depend on the analog side.
        W0 5555, idle, R0, W15 AAAA, idle, R15, W0 AAAA, W15 5555, R0, R15, W0 FFFF, W15 FFFF,
        R15, R0, W0 0000, W15 0000, R15, R0, idle, idle
    * - a
-     - 129
+     - 47
      - W5 FFFF and W6 0000 in consecutive cycles, then R5 and R6 (design review, row 16)
    * - b
-     - 142
+     - 55
      - W8 AAAA with R5 offered from the next cycle on, then R8 (row 16)
    * - c
-     - 164
-     - W9 5555 as the last write accepted before a refresh falls due, then a read of the row that
-       refresh read, then R9 (row 18)
+     - 59
+     - W9 FFFF as the last write accepted before a refresh falls due, the refresh reading row 1,
+       which holds a known 0000, in the next cycle, then a read of that row, then R9 (rows 18
+       and 24)
    * - d
-     - 219
+     - 103
      - W2 FFFF and R2 accepted at one edge with row 2 at 0000, FFFF expected (row 19)
    * - e
-     - 221
+     - 105
      - RST_N pulled low on the falling PCLK edge inside a refresh write-back, held 20 ns, then a
-       read of that row (row 20)
+       read of that row after G_START (row 20)
    * - f
-     - 260
+     - 163
      - R9 and W10 AAAA accepted at one edge, then R10 (the read during a write of another row)
+   * - g
+     - 166
+     - W0 FFFF, W15 0000, R0 in the next cycle, and R0 again once WE has been low for 8 cycles
+       (rows 22 and 24)
+   * - h
+     - 178
+     - W0 0000, W15 FFFF, R0 in the next cycle, and R0 again once WE has been low for 8 cycles
+       (row 24)
+   * - i
+     - 190
+     - ten writes of opposite data to rows 11 to 14, each with a read of another row in its cycle,
+       the last five of the row written the cycle before, offered once no refresh can fall due in
+       the ten cycles (row 23)
 
-The program ends in cycle 270 at 5.49 us. In 271 cycles the array is written in 39 and read in
-29: 24 user reads and 5 refresh reads. Every corner bit (bits 0 and 15 of words 0 and 15) is
+The program ends in cycle 210 at 4.30 us, against 271 cycles and 5.49 us with G = 8. In 211
+cycles the array is written in 48 and read in 42: 38 user reads and 4 refresh reads, and 82
+cycles use the array, against 66 with G = 8. Every user write of cases g and h that precedes a
+read is offered only where the next two cycle starts are free of a refresh, so that its read
+follows it at once. Every corner bit (bits 0 and 15 of words 0 and 15) is
 written and read at both levels in the counted steps, and word 0 holds while the write bitlines
 carry word 15's opposite data.
 
@@ -122,9 +141,17 @@ raw file and the reads in the log differ in number.
      - benches/stress.py over every lv device of the deck
    * - rbl_disturbance_mv
      - The highest RBL level between RWL_EN rising and the capture point, over every read of '1'
+   * - rbl_after_write_mv, rbl_after_idle_mv
+     - The same over the 16 bits of case g's first read (after the all-'0' write) and its second
+       (after idle)
+   * - access_after_write_ns, access_after_idle_ns
+     - access_ns over the 16 bits of case h's first read (after the all-'1' write) and its second
 
 The capture point is RWL_EN falling through VDD/2 less 0.15 ns. RWL_EN falls on the PCLK edge on
-which the sequencer takes DOUT, 0.1 ns of model delay and half a 0.1 ns ramp later.
+which the sequencer takes DOUT, 0.1 ns of model delay and half a 0.1 ns ramp later. The script
+finds the reads of cases g and h by the step line before them and fails when either case holds
+other than two reads of word 0 with the expected word. A log without those steps, as in the unit
+tests' small decks, gives a note in place of those four figures.
 
 Results
 -------

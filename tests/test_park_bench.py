@@ -5,7 +5,8 @@ import pytest
 
 from arnica_cells.gaincell import params
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "park.sp"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+DECKS = [BENCHES / "park.sp", BENCHES / "park_step.sp"]
 
 
 def lines(text):
@@ -39,12 +40,21 @@ def instances(text, subcircuit):
     return found
 
 
-def test_tap_ratio_of_the_bench_is_that_of_the_parameter_set():
-    assert param(BENCH.read_text(), "k") == pytest.approx(params.load_park().ratio, abs=1e-9)
+@pytest.mark.parametrize("bench", DECKS, ids=lambda path: path.stem)
+def test_tap_ratio_of_the_bench_is_that_of_the_parameter_set(bench):
+    assert param(bench.read_text(), "k") == pytest.approx(params.load_park().ratio, abs=1e-9)
 
 
-def test_one_write_driver_for_every_column():
-    assert len(instances(BENCH.read_text(), "wbl_driver")) == params.load().columns
+@pytest.mark.parametrize("bench", DECKS, ids=lambda path: path.stem)
+def test_one_write_driver_for_every_column(bench):
+    assert len(instances(bench.read_text(), "wbl_driver")) == params.load().columns
+
+
+def test_the_level_bench_keeps_the_generator_on_from_its_operating_point():
+    text = (BENCHES / "park.sp").read_text()
+    assert re.search(r"^vpark_en\s+park_en\s+0\s+\{vdd\}\s*$", text, re.M)
+    control = text[text.index(".control"):]
+    assert control.index("\nop\n") < control.index("error_mv") < control.index("\ntran ")
 
 
 def test_a_deck_without_its_k_line_is_refused():

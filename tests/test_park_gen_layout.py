@@ -108,6 +108,19 @@ def test_every_rppd_unit_is_drawn_dummies_included(drawn):
     assert len(bodies) == 2 * park.dummies + park.units + park.bias_units
 
 
+def test_the_reservoir_gates_lie_on_vpark_over_their_own_diffusion(drawn):
+    # every reservoir device is a MOS capacitor: its drain and source on the body's rail
+    text = netlist.park_gen()
+    for name, rail in (("XCN", "VSS"), ("XCP", "VDD")):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        assert line.split()[1:5] == [rail, "VPARK", rail, rail]
+
+
+def test_a_four_finger_reservoir_is_drawn():
+    park = with_device("reservoir_n", w=16.0, fingers=4)
+    assert park_gen.draw(new_layout(), park).cell
+
+
 def test_a_one_unit_bias_resistor_is_drawn():
     layout = new_layout()
     park = dataclasses.replace(params.load_park(), bias_units=1)
@@ -124,6 +137,8 @@ def test_a_one_unit_bias_resistor_is_drawn():
     (lambda: with_device("tail_n", w=4.0, fingers=2), "tail_n fingers = 2"),
     (lambda: with_device("input_n", w=4.002), r"input_n w / fingers = 4\.002 / 2 .*grid"),
     (lambda: with_device("enable_p", w=0.502), r"enable_p w / fingers = 0\.502 / 1 .*grid"),
+    (lambda: with_device("reservoir_n", w=24.0, fingers=6), "reservoir_n fingers = 6: .*multiple of 4"),
+    (lambda: with_device("reservoir_p", w=32.01), r"reservoir_p w / fingers = 32\.01 / 8 .*grid"),
 ])
 def test_a_device_the_strips_cannot_draw_is_refused(park, match):
     with pytest.raises(DrawError, match=match):

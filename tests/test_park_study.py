@@ -83,3 +83,127 @@ def test_decks_load_the_mismatch_sections_asked_for():
     deck = park.deck("t", CORNERS["ss"], "/kit/cornerMOSlv.lib", park.FOLLOWER, ["op"], (True, False))
     assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in deck and ".lib /kit/cornerRES.lib res_wcs\n" in deck
     assert ".temp 125" in deck and ".param vdd=1.08" in deck
+
+
+# start-up and the level bench
+
+SEQUENCER_TEXT = """module gc_sequencer #(
+    parameter integer CYCLE_PS            = 20000,
+    parameter integer REFRESH_INTERVAL_PS = 300000,
+    parameter integer HOLDOFF             = 0,
+    parameter integer START_HOLDOFF_PS    = 160000    // G_START
+) (
+"""
+
+
+def test_sequencer_defaults_are_read(tmp_path):
+    path = tmp_path / "gc_sequencer.v"
+    path.write_text(SEQUENCER_TEXT)
+    assert park.sequencer_defaults(path) == (20000, 160000)
+
+
+def test_sequencer_defaults_of_the_rtl():
+    cycle_ps, start_ps = park.sequencer_defaults()
+    assert cycle_ps > 0 and start_ps >= 0
+
+
+@pytest.mark.parametrize("text", [SEQUENCER_TEXT.replace("START_HOLDOFF_PS    = 160000", "START_HOLDOFF_PS = 16e4"),
+                                  SEQUENCER_TEXT.replace("    parameter integer CYCLE_PS            = 20000,\n", ""),
+                                  SEQUENCER_TEXT + "    parameter integer START_HOLDOFF_PS = 4\n",
+                                  SEQUENCER_TEXT.replace("= 20000", "= 0"), ""],
+                         ids=["garbled", "missing", "twice", "zero_cycle", "empty"])
+def test_garbled_sequencer_defaults_fail(tmp_path, text):
+    path = tmp_path / "gc_sequencer.v"
+    path.write_text(text)
+    with pytest.raises(StudyError, match="gc_sequencer.v"):
+        park.sequencer_defaults(path)
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(StudyError, match="cannot read"):
+        park.sequencer_defaults(tmp_path / "none.v")
+
+
+@pytest.mark.parametrize("startup, passes", [(160.0, True), (160.001, False)])
+def test_start_holdoff_just_inside_and_past(startup, passes):
+    if passes:
+        assert park.start_holdoff({"ss_0.9v": startup}, 160000) == ("ss_0.9v", startup)
+    else:
+        with pytest.raises(StudyError, match="G_START of 160 ns is shorter than the start-up of 160.0 ns at ss_0.9v"):
+            park.start_holdoff({"ss_0.9v": startup}, 160000)
+
+
+@pytest.mark.parametrize("startups", [{"tt": 80.0, "ss_0.9v": 144.0}, {"ss_0.9v": 144.0, "tt": 80.0}],
+                         ids=["slowest_last", "slowest_first"])
+def test_start_holdoff_takes_the_slowest_in_either_order(startups):
+    assert park.start_holdoff(startups, 160000) == ("ss_0.9v", 144.0)
+
+
+def test_start_holdoff_without_runs_fails():
+    with pytest.raises(StudyError, match="no start-up"):
+        park.start_holdoff({}, 160000)
+
+
+@pytest.mark.parametrize("level, passes", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_level_agreement_just_inside_and_past(level, passes):
+    if passes:
+        assert park.level_agreement({"tt": level}, {"tt": 1.0})["tt"] == pytest.approx(level - 1.0)
+    else:
+        with pytest.raises(StudyError, match="level bench at tt"):
+            park.level_agreement({"tt": level}, {"tt": 1.0})
+
+
+@pytest.mark.parametrize("level", [{"tt": 1.0, "ss": 2.5}, {"ss": 2.5, "tt": 1.0}], ids=["worst_last", "worst_first"])
+def test_level_agreement_names_the_worst_in_either_order(level):
+    with pytest.raises(StudyError, match="at ss is \\+0.500 mV"):
+        park.level_agreement(level, {"tt": 1.0, "ss": 2.0})
+
+
+@pytest.mark.parametrize("level", [{"tt": 1.0}, {}], ids=["run_missing", "none"])
+def test_level_agreement_of_other_runs_fails(level):
+    with pytest.raises(StudyError, match="differ"):
+        park.level_agreement(level, {"tt": 1.0, "ss": 2.0} if level else {})
+
+
+def test_supplies_add_the_low_supply_at_each_corner():
+    runs = park.supplies()
+    assert list(runs) == ["tt", "tt_0.9v", "ss", "ss_0.9v", "ff", "ff_0.9v"]
+    assert runs["ss_0.9v"].vdd == 0.9 and runs["ss_0.9v"].temperature == 125 and runs["ss"].vdd == 1.08
+
+
+# reservoir and steps
+
+def test_bitline_capacitance_of_the_step_bench():
+    assert park.bitline_ff(park.STEP_BENCH.read_text()) == 10.0
+
+
+@pytest.mark.parametrize("text", [".param k=0.5\n", ".param cwbl=10p\n", ".param cwbl=10f\n.param cwbl=12f\n"],
+                         ids=["missing", "other_unit", "twice"])
+def test_bitline_capacitance_of_a_garbled_bench_fails(text):
+    with pytest.raises(StudyError, match="cwbl"):
+        park.bitline_ff(text)
+
+
+def test_hand_steps_share_the_bitline_charge():
+    # 16 x 10 fF against 1440 fF: a tenth of the bitlines' distance to the level
+    one, zero = park.hand_steps(1440.0, 0.6, 1.2, 10.0, 10.0)
+    assert one == pytest.approx(60.0) and zero == pytest.approx(60.0)
+    one, zero = park.hand_steps(1440.0, 0.4, 1.2, 10.0, 10.0)
+    assert one == pytest.approx(80.0) and zero == pytest.approx(40.0)
+
+
+def test_hand_steps_take_each_bitline_capacitance_for_its_level():
+    one, zero = park.hand_steps(1440.0, 0.6, 1.2, 10.0, 5.0)
+    assert one == pytest.approx(60.0) and zero == pytest.approx(600 * 80 / 1520)
+
+
+@pytest.mark.parametrize("vpark, one, zero", [(0.0, 10.0, 10.0), (1000.0, 0.0, 10.0), (1000.0, 10.0, -1.0)])
+def test_hand_steps_of_no_capacitance_fail(vpark, one, zero):
+    with pytest.raises(StudyError, match="capacitances"):
+        park.hand_steps(vpark, 0.6, 1.2, one, zero)
+
+
+def test_parked_bitline_holds_its_driver_at_the_data():
+    one, zero = park.bitline_body(0.5, 1, 10.0), park.bitline_body(0.5, 0, 10.0)
+    assert "vdin DIN 0 {vdd}" in one and "vdin DIN 0 0" in zero
+    assert "vwe WE 0 0" in one and "vpark VPARK 0 {0.5 * vdd}" in one and "cwbl WBL 0 10f" in one

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from test_pattern_deck import post_script as pattern_module
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pattern_post"
 FIGURE = re.compile(r"(\w+) = (\S+)")
@@ -446,3 +448,78 @@ def test_bad_supply(tmp_path, vdd, message):
 
 def test_no_folder(tmp_path):
     assert_fails(post(tmp_path, environment=False), r"no run folder")
+
+
+# hold-off cases
+
+def case(step, expect, rows=(0, 0), mask=0xFFFF, start=0):
+    pattern = pattern_module()
+    return [pattern.Read(start + index, 10 + index, row, "user", expect, mask, expect, step)
+            for index, row in enumerate(rows)]
+
+
+def test_holdoff_figures_of_both_cases():
+    pattern = pattern_module()
+    zeros_case = case("g", 0xFFFF)
+    ones_case = case("h", 0x0000, start=2)
+    ones = [(0.030, zeros_case[0], 3), (0.045, zeros_case[0], 7), (0.020, zeros_case[1], 3), (0.012, zeros_case[1], 7)]
+    zeros = [(2.1e-9, ones_case[0], 0, 0, 0.0), (1.9e-9, ones_case[0], 1, 0, 0.0),
+             (1.7e-9, ones_case[1], 0, 0, 0.0), (1.8e-9, ones_case[1], 1, 0, 0.0)]
+    figures, notes = pattern.holdoff_figures(zeros_case + ones_case, zeros, ones, [])
+    assert figures == pytest.approx({"rbl_after_write_mv": 45.0, "rbl_after_idle_mv": 20.0,
+                                     "access_after_write_ns": 2.1, "access_after_idle_ns": 1.8})
+    assert notes == []
+
+
+@pytest.mark.parametrize("first, second", [(0.010, 0.050), (0.050, 0.010)], ids=["idle_higher", "write_higher"])
+def test_holdoff_figures_keep_each_read_apart_in_either_order(first, second):
+    pattern = pattern_module()
+    reads = case("g", 0xFFFF)
+    figures, _ = pattern.holdoff_figures(reads, [], [(first, reads[0], 0), (second, reads[1], 0)], [])
+    assert figures == pytest.approx({"rbl_after_write_mv": first * 1e3, "rbl_after_idle_mv": second * 1e3})
+
+
+def test_holdoff_figures_without_cases_are_noted():
+    pattern = pattern_module()
+    figures, notes = pattern.holdoff_figures(case("f", 0xFFFF), [], [], [])
+    assert figures == {}
+    assert notes == ["RBL after a write not measured: the log has no step g",
+                     "access after a write not measured: the log has no step h"]
+
+
+def test_holdoff_figures_without_bitlines_are_noted():
+    pattern = pattern_module()
+    reads = case("g", 0xFFFF)
+    figures, notes = pattern.holdoff_figures(reads, [], [(0.01, reads[0], 0)], ["xdut.rbl0"])
+    assert figures == {}
+    assert "RBL after a write not measured: the raw file holds no xdut.rbl node" in notes
+
+
+def test_holdoff_read_of_zero_that_never_trips_is_noted():
+    pattern = pattern_module()
+    reads = case("h", 0x0000)
+    figures, notes = pattern.holdoff_figures(reads, [(1.5e-9, reads[1], 0, 0, 0.0)], [], [])
+    assert figures == pytest.approx({"access_after_idle_ns": 1.5})
+    assert "access_after_write_ns not measured: no bit of read 0 cycle 10 row 0 user took DOUT through VDD/2" in notes
+
+
+@pytest.mark.parametrize("reads", [
+    case("g", 0xFFFF, rows=(0,)),
+    case("g", 0xFFFF, rows=(0, 0, 0)),
+    case("g", 0xFFFF, rows=(0, 15)),
+    case("g", 0xFFFE),
+    case("g", 0xFFFF, mask=0x00FF),
+], ids=["one_read", "three_reads", "other_row", "other_word", "partial_mask"])
+def test_holdoff_case_of_another_shape_fails(reads):
+    pattern = pattern_module()
+    with pytest.raises(pattern.PatternError, match="step g holds"):
+        pattern.holdoff_figures(reads, [], [], [])
+
+
+def test_log_reads_carry_their_step(tmp_path):
+    pattern = pattern_module()
+    text = log(("checker: step write row 0 data 0002, row 15 data 0002\n", "checker: step g cycle 0\n"))
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    reads = pattern.read_log(path)
+    assert [read.step for read in reads] == ["g", None]

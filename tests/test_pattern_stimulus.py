@@ -21,9 +21,12 @@ PREFIX = "checker: "
 # the sequencer's defaults, and the longer refresh interval that the bench's top level sets
 CYCLE_PS = 20_000
 SEQUENCER_INTERVAL_PS = 300_000
-BENCH_INTERVAL_PS = int(re.search(r"REFRESH_INTERVAL_PS\s*=\s*(\d+)",
-                                  (ROOT / "benches" / "pattern_top.v").read_text())[1])
-HOLDOFF = 8
+TOP = (ROOT / "benches" / "pattern_top.v").read_text()
+BENCH_INTERVAL_PS = int(re.search(r"REFRESH_INTERVAL_PS\s*=\s*(\d+)", TOP)[1])
+HOLDOFF = int(re.search(r"HOLDOFF\s*=\s*(\d+)", TOP)[1])
+START_HOLDOFF_PS = int(re.search(r"START_HOLDOFF_PS\s*=\s*(\d+)", TOP)[1])
+QUIET = 8
+STREAM = 10
 
 INIT = [("W", row, 0x0000) for row in range(1, 15)]
 COUNTED = [
@@ -33,16 +36,21 @@ COUNTED = [
     ("R", 0), ("R", 15), ("W", 0, 0xFFFF), ("W", 15, 0xFFFF), ("R", 15), ("R", 0), ("W", 0, 0x0000),
     ("W", 15, 0x0000), ("R", 15), ("R", 0), ("I",), ("I",),
 ]
-# the init writes, the counted steps, then cases a to f
-PLANNED = 0 + 14 + 2 + 2 + 2 + 1 + 1 + 2
-WRITES = 14 + 14 + 2 + 1 + 1 + 1 + 0 + 1
+STREAM_STEPS = [
+    (11, 0xFFFF, 0), (12, 0x0000, 15), (13, 0xFFFF, 5), (14, 0x0000, 6), (11, 0x0000, 8),
+    (12, 0xFFFF, 11), (13, 0x0000, 12), (14, 0xFFFF, 13), (11, 0xFFFF, 14), (12, 0x0000, 11),
+]
+# the init writes, the counted steps, then cases a to i
+PLANNED = 0 + 14 + 2 + 2 + 2 + 1 + 1 + 2 + 2 + 2 + STREAM
+WRITES = 14 + 14 + 2 + 1 + 1 + 1 + 0 + 1 + 2 + 2 + STREAM
+STEPS = ["init", "counted", "a", "b", "c", "d", "e", "f", "g", "h", "i"]
 
 
 # checker log
 
 HEX = "[0-9a-f]{4}"
 READ_LINE = re.compile(rf"read (\d+) cycle (\d+) row (\d+) (user|refresh) expect ({HEX}) mask ({HEX}) rdata ({HEX}|none)")
-STEP_LINE = re.compile(r"step (init|counted|a|b|c|d|e|f) cycle (\d+)")
+STEP_LINE = re.compile(r"step (init|counted|a|b|c|d|e|f|g|h|i) cycle (\d+)")
 END_LINE = re.compile(r"end reads (\d+) user (\d+) refresh (\d+) issued (\d+) planned (\d+) writes (\d+) cycles (\d+)")
 END_FIELDS = ("reads", "user", "refresh", "issued", "planned", "writes", "cycles")
 
@@ -115,7 +123,8 @@ def mismatches(log):
 START_LINE = re.compile(r"start cycle (\d+) wen ([01]) waddr (\d+) wdata ([0-9a-f]{4}) w_ready ([01]) "
                         r"ren ([01]) raddr (\d+) r_ready ([01])")
 RESET_LINE = re.compile(r"reset cycle (\d+) we ([01]) wwl ([0-9a-f]{4}) edge ([01]) low ([\d.]+)")
-DONE_LINE = re.compile(r"done cycle (\d+) busy (\d+)")
+DONE_LINE = re.compile(r"done cycle (\d+) busy (\d+) at ([\d.]+) ns")
+NEXT_LINE = re.compile(r"next read at ([\d.]+) ns")
 ERRORS_LINE = re.compile(r"model errors (\d+)")
 PROBLEM = re.compile(r"MODEL ERROR .*|phase error cycle \d+|watchdog after \d+ PCLK periods")
 
@@ -129,6 +138,8 @@ class Events:
     problems: list = field(default_factory=list)
     done: int | None = None
     busy: int | None = None
+    done_ns: float | None = None
+    next_read_ns: float | None = None
     model_errors: int | None = None
 
 
@@ -149,7 +160,9 @@ def parse_events(text):
         elif match := RESET_LINE.fullmatch(line):
             events.resets.append((int(match[1]), int(match[2]), int(match[3], 16), int(match[4]), float(match[5])))
         elif match := DONE_LINE.fullmatch(line):
-            events.done, events.busy = int(match[1]), int(match[2])
+            events.done, events.busy, events.done_ns = int(match[1]), int(match[2]), float(match[3])
+        elif match := NEXT_LINE.fullmatch(line):
+            events.next_read_ns = float(match[1])
         elif match := ERRORS_LINE.fullmatch(line):
             events.model_errors = int(match[1])
         elif PROBLEM.fullmatch(line):
@@ -166,7 +179,8 @@ def parse_events(text):
 def simulate_pattern(folder, model=MODEL, interval_ps=SEQUENCER_INTERVAL_PS):
     """Testbench events and the checker log of one run in folder."""
     program = folder / "pattern.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", "tb", "-P", f"tb.REFRESH_INTERVAL_PS={interval_ps}", "-o", str(program),
+    command = ["iverilog", "-g2012", "-Wall", "-s", "tb", "-P", f"tb.REFRESH_INTERVAL_PS={interval_ps}",
+               "-P", f"tb.HOLDOFF={HOLDOFF}", "-P", f"tb.START_HOLDOFF_PS={START_HOLDOFF_PS}", "-o", str(program),
                str(BENCH), str(STIMULUS), *map(str, SOURCES), str(model)]
     result = tool(command)
     if result.returncode != 0:
@@ -234,7 +248,16 @@ def test_run_ends_with_end_line_and_done(run):
     events, log = run
     assert events.done is not None
     assert log.end["cycles"] == events.done + 1
-    assert list(log.steps) == ["init", "counted", "a", "b", "c", "d", "e", "f"]
+    assert list(log.steps) == STEPS
+
+
+def test_bench_transient_ends_between_done_and_next_read(run, interval_ps):
+    events, _ = run
+    text = (ROOT / "benches" / "pattern.sp").read_text()
+    tstop = re.search(r"^\.csparam\s+tstop=([\d.]+)u\s*$", text, re.M)
+    assert tstop, "no .csparam tstop in microseconds"
+    if interval_ps == BENCH_INTERVAL_PS:
+        assert events.done_ns < float(tstop[1]) * 1000 < events.next_read_ns
 
 
 def test_no_model_error(run):
@@ -326,21 +349,23 @@ def test_case_b_read_offered_in_cycle_after_write(run):
     assert [(read.row, read.expect) for read in user_reads(reads)] == [(5, 0xFFFF), (8, 0xAAAA)]
 
 
-def test_case_c_refresh_read_right_after_write(run, interval_ps):
+def test_case_c_refresh_read_right_after_all_one_write(run, interval_ps):
     events, log = run
     reads, writes, accepted = section(log, events, "c")
-    assert len(writes) == 1 and writes[0][1:] == (9, 0x5555)
+    assert len(writes) == 1 and writes[0][1:] == (9, 0xFFFF)
     write = writes[0][0]
 
     # no reset yet, so the sequencer's tick still counts from the first cycle 0
     assert all(reset[0] > write for reset in events.resets)
     assert (write + 1 + 2) % (interval_ps // CYCLE_PS) == 0, "the write runs in the cycle before a refresh falls due"
 
+    # with G = 0 the refresh reads in the cycle after the write, and with G above 0 that cycle keeps WE high
     refresh = next(read for read in log.reads if read.kind == "refresh" and read.cycle > write)
-    assert refresh.cycle == write + 1 + HOLDOFF
+    assert refresh.cycle == write + 1
+    assert (refresh.expect, refresh.mask) == (0x0000, 0xFFFF), "the refreshed row holds a known 0000"
     between = [request for request in events.writes + events.reads if write < request[0] <= refresh.cycle]
     assert between == []
-    assert [(read.row, read.expect) for read in user_reads(reads)] == [(refresh.row, refresh.expect), (9, 0x5555)]
+    assert [(read.row, read.expect) for read in user_reads(reads)] == [(refresh.row, refresh.expect), (9, 0xFFFF)]
     assert all(read.cycle > refresh.cycle for read in user_reads(reads))
 
 
@@ -380,8 +405,40 @@ def test_case_f_read_during_write_of_another_row(run):
     assert len(writes) == 1 and writes[0][1:] == (10, 0xAAAA)
     cycle = writes[0][0]
     assert accepted[0] == (cycle, 9)
-    assert [(read.cycle, read.row, read.expect) for read in user_reads(reads)][0] == (cycle, 9, 0x5555)
+    assert [(read.cycle, read.row, read.expect) for read in user_reads(reads)][0] == (cycle, 9, 0xFFFF)
     assert [(read.row, read.expect) for read in user_reads(reads)][1:] == [(10, 0xAAAA)]
+
+
+@pytest.mark.parametrize("name, old, new", [("g", 0xFFFF, 0x0000), ("h", 0x0000, 0xFFFF)])
+def test_cases_g_and_h_read_after_write_and_after_idle(run, name, old, new):
+    events, log = run
+    reads, writes, accepted = section(log, events, name)
+    assert [write[1:] for write in writes] == [(0, old), (15, new)]
+    write = writes[1][0]
+    first, second = user_reads(reads)
+    assert (first.row, first.expect, second.row, second.expect) == (0, old, 0, old)
+    assert first.cycle == write + 1, "the first read runs in the first sense phase after the write"
+
+    # the second read follows QUIET cycles without a write, user or refresh
+    refreshes = [read.cycle for read in log.reads if read.kind == "refresh"]
+    busy = [cycle for cycle, _, _ in events.writes] + [cycle + 1 for cycle in refreshes]
+    assert second.cycle - first.cycle >= QUIET
+    assert [cycle for cycle in busy if second.cycle - QUIET <= cycle < second.cycle] == []
+
+
+def test_case_i_read_in_every_cycle_of_write_stream(run):
+    events, log = run
+    reads, writes, accepted = section(log, events, "i")
+    first = writes[0][0]
+    assert [(cycle - first, row, data) for cycle, row, data in writes] == \
+        [(step, row, data) for step, (row, data, _) in enumerate(STREAM_STEPS)]
+    assert [(cycle - first, row) for cycle, row in accepted] == \
+        [(step, row) for step, (_, _, row) in enumerate(STREAM_STEPS)]
+    assert [read.kind for read in log.reads if first <= read.cycle < first + STREAM] == ["user"] * STREAM
+
+    # the rows written the cycle before return their new data
+    assert [(read.row, read.expect) for read in user_reads(reads)][5:] == \
+        [(11, 0x0000), (12, 0xFFFF), (13, 0x0000), (14, 0xFFFF), (11, 0xFFFF)]
 
 
 # planted bug and broken logs
@@ -436,7 +493,7 @@ def test_parse_small_log():
     (GOOD.replace("row 15", "row 16"), "row 16"),
     (GOOD.replace("rdata 0001", "rdata none"), "a user read with rdata none"),
     (GOOD.replace("mask 0000 rdata none", "mask 0000 rdata 0000"), "a refresh read with rdata 0000"),
-    (GOOD.replace("step init", "step g"), "can't be read"),
+    (GOOD.replace("step init", "step z"), "can't be read"),
     ("step init cycle 1\n" + GOOD, "step init again"),
     (GOOD.replace("expect 0000 mask ffff", "expect 00FF mask ffff"), "can't be read"),
     (GOOD.replace(" cycles 60", ""), "does not end in an end line"),
@@ -454,7 +511,7 @@ def test_mismatch_outside_mask_is_ignored():
 
 def test_events_without_error_count_fail():
     with pytest.raises(BenchError, match="does not end in the model's error count"):
-        parse_events("done cycle 10 busy 3\n")
+        parse_events("done cycle 10 busy 3 at 250.000 ns\n")
 
 
 def test_events_unknown_line_fails():
@@ -463,7 +520,7 @@ def test_events_unknown_line_fails():
 
 
 def test_silent_checker_fails(tmp_path, monkeypatch):
-    fake_tools(monkeypatch, FakeRun(), FakeRun(stdout="done cycle 10 busy 3\nmodel errors 0\n"))
+    fake_tools(monkeypatch, FakeRun(), FakeRun(stdout="done cycle 10 busy 3 at 250.000 ns\nmodel errors 0\n"))
     with pytest.raises(BenchError, match="the checker printed nothing"):
         simulate_pattern(tmp_path)
 

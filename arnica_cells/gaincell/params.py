@@ -127,7 +127,8 @@ def load_periphery(path=PERIPHERY):
 
 
 PARK = DEFAULT.parent / "park_gen.toml"
-PARK_DEVICES = ("input_n", "mirror_p", "tail_n", "enable_p", "enable_n", "switch_p", "clamp_n")
+PARK_DEVICES = ("input_n", "mirror_p", "tail_n", "enable_p", "enable_n", "switch_p", "clamp_n", "reservoir_n",
+                "reservoir_p")
 
 
 @dataclass(frozen=True)

@@ -38,6 +38,8 @@ PORTS = ("PARK_EN", "VPARK", "VDD", "VSS")
 PAIR_NETS = {"S": "TAIL", "DA": "D1", "DB": "VPARK", "GA": "TAP", "GB": "VPARK", "B": "VSS"}
 LOAD_NETS = {"G": "D1", "DB": "VPARK", "S": "VDD", "B": "VDD"}
 TAIL_NETS = {"G": "BIAS", "DB": "TAIL", "S": "VSS", "B": "VSS"}
+RESERVOIR_NETS = {"nmos": {"S": "VSS", "DA": "VSS", "DB": "VSS", "GA": "VPARK", "GB": "VPARK", "B": "VSS"},
+                  "pmos": {"S": "VDD", "DA": "VDD", "DB": "VDD", "GA": "VPARK", "GB": "VPARK", "B": "VDD"}}
 
 
 def string_order(units, tap):
@@ -103,6 +105,10 @@ def _check(park):
             raise DrawError(f"devices {key} fingers = {fingers!r}: give a whole number, at least 1")
     # Each dummy line of the schematic is one device of the real size, so the strips carry exactly
     # that many dummy fingers: fingers / 2 at each end of the pair and the load, one at each end of the tail.
+    for key in ("reservoir_n", "reservoir_p"):
+        if devices[key].fingers % 4:
+            raise DrawError(f"devices {key} fingers = {devices[key].fingers}: the reservoir is an ABBA strip with "
+                            f"half of its fingers on each side, which takes a multiple of 4")
     for key in ("input_n", "mirror_p"):
         if devices[key].fingers % 2:
             raise DrawError(f"devices {key} fingers = {devices[key].fingers}: the ABBA strip needs an even number "
@@ -283,6 +289,12 @@ def draw(layout, park, name="park_gen"):
     load = _wrap("devices mirror_p", lambda: mirror(layout, "pmos", w, l, devices["mirror_p"].fingers, "ABBA", half))
     w, l = _finger("tail_n", devices["tail_n"])
     tail = _wrap("devices tail_n", lambda: mirror(layout, "nmos", w, l, 1, "AB", 1))
+    reservoirs = []
+    for key, kind in (("reservoir_p", "pmos"), ("reservoir_n", "nmos")):
+        w, l = _finger(key, devices[key])
+        side = devices[key].fingers // 2
+        reservoirs.append((_wrap(f"devices {key}", lambda: pair(layout, kind, w, l, side, "ABBA", 0)),
+                           RESERVOIR_NETS[kind]))
     enable_cells, enable_shapes, enable_exits = _enable(layout, devices)
 
     cell = layout.create_cell(name)
@@ -299,7 +311,7 @@ def draw(layout, park, name="park_gen"):
             enable_box += shape
     for device_cell, trans in enable_cells:
         enable_box += device_cell.bbox().transformed(trans)
-    column = max(load.width, inputs.width, tail.width, enable_box.width())
+    column = max(load.width, inputs.width, tail.width, enable_box.width(), *(drawn.width for drawn, _ in reservoirs))
     terminals = []      # (net, left end of the Metal2 that runs right, y)
 
     shift = db.Trans(column - enable_box.right, PIN_BAND - enable_box.bottom)
@@ -315,7 +327,7 @@ def draw(layout, park, name="park_gen"):
         terminals.append((net, point.x - REACH, point.y))
     y = PIN_BAND + enable_box.height() + ROW_GAP
 
-    for drawn, nets in ((tail, TAIL_NETS), (inputs, PAIR_NETS), (load, LOAD_NETS)):
+    for drawn, nets in ((tail, TAIL_NETS), (inputs, PAIR_NETS), (load, LOAD_NETS), *reservoirs):
         trans = db.Trans(db.Trans.M90, column, y)
         cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
         for key, (metal, shape) in drawn.pins.items():

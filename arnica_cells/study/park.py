@@ -1,12 +1,16 @@
-"""Park generator: its level error against a hand estimate of offset and systematic error.
+"""Park generator: its level error against a hand estimate of offset and systematic error, and its
+start-up and step response.
 
 The extracted park_gen is run as a follower at each corner, and 200 mismatch samples at tt are
 drawn three times: every device varying, the MOS only, and the resistors only. The hand estimate
 takes the kit's mismatch coefficients with the drawn areas and the simulated gm ratio and gain.
+The step bench runs at each corner and at 0.9 V, and its start-up must fit in the sequencer's
+G_START.
 """
 
 import argparse
 import csv
+import dataclasses
 import math
 import re
 import sys
@@ -18,6 +22,14 @@ from arnica_cells.study import extracted, hold, ngspice
 from arnica_cells.study.ngspice import CORNERS, StudyError
 
 NETLIST = Path("build/extracted/park_gen.spice")
+DRIVER_NETLIST = Path("build/extracted/wbl_driver.spice")
+LEVEL_BENCH = Path("benches/park.sp")
+STEP_BENCH = Path("benches/park_step.sp")
+SEQUENCER = Path("rtl/gc_sequencer.v")
+LOW_SUPPLY = 0.9
+STEP_KEYS = ("error_mv", "startup_ns", "settle1_ns", "settle2_ns", "step1_mv", "step2_mv", "stream_mv",
+             "stream_peak_mv")
+LEVEL_AGREEMENT_MV = 0.1    # the level bench's operating point against the step bench's level after 1.5 us
 SAMPLES = 200       # the sign-off row takes 30; more here, so the sigma is known to about 5 %
 SEED = 7
 TIMEOUT_SECONDS = 600
@@ -32,6 +44,27 @@ RPPD_EDGE_UM = 0.01
 
 FOLLOWER = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "vpark_en PARK_EN 0 {vdd}",
             "xdut PARK_EN VPARK VDD VSS park_gen"]
+# VPARK with every bitline driven (WE high), so that its capacitance is that of the follower, its
+# reservoir and the park switches. The probes take the imaginary part of the admittance, which the
+# follower's output conductance and the park switch leave out.
+PROBE_HZ = 1e9
+RESERVOIR = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "vpark_en PARK_EN 0 {vdd}", "vwe WE 0 {vdd}", "vdin DIN 0 {vdd}",
+             "xdut PARK_EN VPARK VDD VSS park_gen",
+             *(f"xwbl{n} DIN WE VPARK WBL{n} VDD VSS wbl_driver" for n in range(16)),
+             "iprobe 0 VPARK dc 0 ac 1"]
+
+
+def bitline_body(ratio, din, bitline):
+    """One parked bitline of a park bench, with its driver holding DIN, on an ideal VPARK at k VDD.
+
+    The driver's inner node on the side that DIN turns on stays joined to the bitline once WE falls,
+    so its charge goes to VPARK with the bitline's, and a probe at 1 MHz reads both through the
+    driver's channel."""
+    return ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", f"vpark VPARK 0 {{{ratio:g} * vdd}}", "vwe WE 0 0",
+            f"vdin DIN 0 {'{vdd}' if din else '0'}", "xwbl DIN WE VPARK WBL VDD VSS wbl_driver",
+            f"cwbl WBL 0 {bitline:g}f", "iprobe 0 WBL dc 0 ac 1"]
+
+
 OPEN_LOOP = ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "vpark_en PARK_EN 0 {vdd}",
              "xdut PARK_EN VPARK VDD VSS INN park_open",
              "* the loop is closed at DC through 1 G and opened above a fraction of a hertz by 1 F",
@@ -69,6 +102,34 @@ def gain_control():
             "let gm_input = @n.xdut.xm1.nsg13_lv_nmos[gm]", "let gm_mirror = @n.xdut.xm3.nsg13_lv_pmos[gm]",
             "echo \"gm_input = $&gm_input\"", "echo \"gm_mirror = $&gm_mirror\"",
             "ac lin 1 1 1", "let gain = mag(v(VPARK))", "echo \"gain = $&gain\""]
+
+
+def reservoir_control():
+    return ["op", "let level_v = v(VPARK)", "echo \"level_v = $&level_v\"", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+            f"let vpark_ff = 1e15 * imag(1 / v(VPARK)) / (2 * pi * {PROBE_HZ:g})", "echo \"vpark_ff = $&vpark_ff\""]
+
+
+def bitline_control():
+    return ["op", "ac lin 1 1meg 1meg", "let bitline_ff = 1e15 * imag(1 / v(WBL)) / (2 * pi * 1e6)",
+            "echo \"bitline_ff = $&bitline_ff\""]
+
+
+def bitline_ff(bench):
+    """The capacitance of one bitline in a park bench, from its .param cwbl, in fF."""
+    found = re.findall(r"^\.param\b.*?\bcwbl\s*=\s*([\d.]+)f\b", bench, re.M | re.I)
+    if len(found) != 1:
+        raise StudyError(f"the step bench gives cwbl {len(found)} times, not once in fF")
+    return float(found[0])
+
+
+def hand_steps(vpark_ff, level_v, vdd, one_ff, zero_ff, count=16):
+    """The steps in mV that count bitlines left at VDD and at 0 leave on VPARK once parked: their
+    charge against VPARK's level over the capacitance of VPARK and the bitlines together. one_ff
+    and zero_ff are a bitline's capacitance with its driver holding '1' and '0'."""
+    if vpark_ff <= 0 or one_ff <= 0 or zero_ff <= 0:
+        raise StudyError(f"capacitances of {vpark_ff:g} fF on VPARK and {one_ff:g} fF and {zero_ff:g} fF a bitline")
+    return tuple(1000 * swing * count * bitline / (vpark_ff + count * bitline)
+                 for swing, bitline in ((vdd - level_v, one_ff), (level_v, zero_ff)))
 
 
 def samples_control(ratio, count, seed):
@@ -136,6 +197,57 @@ def ratio_check(name, measured, hand, bounds=BOUNDS):
     return ratio
 
 
+def sequencer_defaults(path=SEQUENCER):
+    """The sequencer's default cycle and its G_START, both in ps."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: cannot read ({error.strerror or error})") from None
+    values = {}
+    for name in ("CYCLE_PS", "START_HOLDOFF_PS"):
+        found = re.findall(rf"^\s*parameter\s+integer\s+{name}\s*=\s*(\d+)\s*(?:,|\)|//|$)", text, re.M)
+        if len(found) != 1:
+            raise StudyError(f"{path}: {len(found)} defaults of parameter {name}, not one")
+        values[name] = int(found[0])
+    if values["CYCLE_PS"] <= 0:
+        raise StudyError(f"{path}: CYCLE_PS of {values['CYCLE_PS']} ps")
+    return values["CYCLE_PS"], values["START_HOLDOFF_PS"]
+
+
+def start_holdoff(startups, start_ps):
+    """The slowest start-up by name and in ns, or a StudyError where the sequencer's G_START is
+    shorter. The start-up counts from PARK_EN rising, which reset does before the first cycle, so
+    G_START from that cycle covers it with room to spare."""
+    if not startups:
+        raise StudyError("no start-up was measured")
+    where, worst = max(startups.items(), key=lambda item: item[1])
+    if start_ps < worst * 1000:
+        raise StudyError(f"G_START of {start_ps / 1000:g} ns is shorter than the start-up of {worst:.1f} ns at {where}")
+    return where, worst
+
+
+def level_agreement(level, settled, limit=LEVEL_AGREEMENT_MV):
+    """The level bench's error less the step bench's, by run name, or a StudyError naming the worst
+    where it exceeds limit."""
+    if set(level) != set(settled) or not level:
+        raise StudyError(f"level runs {sorted(level)} and step runs {sorted(settled)} differ")
+    deviations = {name: level[name] - settled[name] for name in level}
+    worst = max(deviations, key=lambda name: abs(deviations[name]))
+    if abs(deviations[worst]) > limit:
+        raise StudyError(f"the level bench at {worst} is {deviations[worst]:+.3f} mV from the step bench's "
+                         f"settled level, beyond {limit:g} mV")
+    return deviations
+
+
+def supplies():
+    """Each corner at its own VDD and at the low supply, by run name."""
+    runs = {}
+    for name, corner in CORNERS.items():
+        runs[name] = corner
+        runs[f"{name}_{LOW_SUPPLY:g}v"] = dataclasses.replace(corner, vdd=LOW_SUPPLY)
+    return runs
+
+
 def run_job(job, out, spiceinit, text, deck_text, keys=None, count=None):
     folder = Path(out) / job
     folder.mkdir(parents=True, exist_ok=True)
@@ -153,13 +265,16 @@ def run_job(job, out, spiceinit, text, deck_text, keys=None, count=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m arnica_cells.study.park", description=__doc__)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--driver-netlist", type=Path, default=DRIVER_NETLIST)
     parser.add_argument("--out", type=Path, default=Path("build/study/park"))
     parser.add_argument("--jobs", type=ngspice.positive, default=3)
     arguments = parser.parse_args(argv)
     try:
         park = params.load_park()
         measured = extracted.read(arguments.netlist)
+        with_drivers = measured + "\n" + extracted.read(arguments.driver_netlist)
         schematic = open_loop(netlist.park_gen())
+        cycle_ps, start_ps = sequencer_defaults()
         spiceinit, library = ngspice.spiceinit(), hold.models()
         arguments.out.mkdir(parents=True, exist_ok=True)
         jobs = [(f"level_{name}", measured, deck("park level", CORNERS[name], library, FOLLOWER,
@@ -171,10 +286,24 @@ def main(argv=None):
             jobs.append((f"samples_{label}", measured, deck(f"park samples, {label}", CORNERS["tt"], library, FOLLOWER,
                                                            samples_control(park.ratio, SAMPLES, SEED), mismatch),
                          None, SAMPLES))
+        bitline = bitline_ff(STEP_BENCH.read_text())
+        for name, corner in supplies().items():
+            jobs.append((f"bench_{name}", with_drivers,
+                         hold.compose(LEVEL_BENCH.read_text(), corner, corner.temperature, library),
+                         ("error_mv",), None))
+            jobs.append((f"step_{name}", with_drivers,
+                         hold.compose(STEP_BENCH.read_text(), corner, corner.temperature, library), STEP_KEYS, None))
+            jobs.append((f"reservoir_{name}", with_drivers,
+                         deck("park reservoir", corner, library, RESERVOIR, reservoir_control()),
+                         ("level_v", "vpark_ff"), None))
+            for data in (1, 0):
+                jobs.append((f"bitline_{data}_{name}", with_drivers,
+                             deck("parked bitline", corner, library, bitline_body(park.ratio, data, bitline),
+                                  bitline_control()), ("bitline_ff",), None))
         results = dict(zip([job[0] for job in jobs], ngspice.run_all(
             jobs, lambda job: run_job(job[0], arguments.out, spiceinit, job[1], job[2], job[3], job[4]),
             arguments.jobs)))
-    except (StudyError, extracted.ExtractedError, params.ParameterError, netlist.NetlistError) as error:
+    except (StudyError, extracted.ExtractedError, params.ParameterError, netlist.NetlistError, OSError) as error:
         print(f"park: {error}", file=sys.stderr)
         return 1
 
@@ -217,6 +346,55 @@ def main(argv=None):
         ["Varying", "Mean (mV)", "Sigma (mV)", "Hand (mV)", "Ratio"],
         [[label, f"{value['mean_mv']:.3f}", f"{value['sigma_mv']:.3f}", f"{value['hand_mv']:.3f}",
           f"{value.get('ratio', math.nan):.2f}"] for label, value in sigmas.items()])))
+    steps = {name: results[f"step_{name}"] for name in supplies()}
+    for name, corner in supplies().items():
+        probe = results[f"reservoir_{name}"]
+        one, zero = (results[f"bitline_{data}_{name}"]["bitline_ff"] for data in (1, 0))
+        hand_one, hand_zero = hand_steps(probe["vpark_ff"], probe["level_v"], corner.vdd, one, zero)
+        steps[name].update(vpark_ff=probe["vpark_ff"], one_ff=one, zero_ff=zero, hand_step1_mv=hand_one,
+                           hand_step2_mv=hand_zero)
+        for key, hand in (("step1_mv", hand_one), ("step2_mv", hand_zero)):
+            try:
+                steps[name][f"{key[:5]}_ratio"] = ratio_check(f"{name} {key}", steps[name][key], hand)
+            except StudyError as error:
+                failures.append(str(error))
+    level = {name: results[f"bench_{name}"]["error_mv"] for name in supplies()}
+    with open(arguments.out / "steps.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        extra = ("vpark_ff", "one_ff", "zero_ff", "hand_step1_mv", "hand_step2_mv")
+        writer.writerow(["run", *STEP_KEYS, *extra, "bench_error_mv"])
+        writer.writerows([name, *(f"{figures[key]:.6g}" for key in STEP_KEYS + extra), f"{level[name]:.6g}"]
+                         for name, figures in steps.items())
+    print()
+    print("\n".join(ngspice.markdown(
+        ["Run", "Start-up (ns)", "Settling after all '1' (ns)", "Settling after all '0' (ns)",
+         "Stream offset (mV)", "Stream peak (mV)", "Error at 1.5 us (mV)", "Error at the operating point (mV)"],
+        [[name, f"{figures['startup_ns']:.0f}", f"{figures['settle1_ns']:.0f}", f"{figures['settle2_ns']:.0f}",
+          f"{figures['stream_mv']:.1f}", f"{figures['stream_peak_mv']:.0f}", f"{figures['error_mv']:.3f}",
+          f"{level[name]:.3f}"] for name, figures in steps.items()])))
+    print()
+    print(f"steps against charge sharing, the bench's bitlines being {bitline:g} fF and their drivers:")
+    print("\n".join(ngspice.markdown(
+        ["Run", "VPARK (fF)", "Bitline at '1', '0' (fF)", "After all '1' (mV)", "Hand (mV)", "Ratio",
+         "After all '0' (mV)", "Hand (mV)", "Ratio"],
+        [[name, f"{figures['vpark_ff']:.0f}", f"{figures['one_ff']:.1f}, {figures['zero_ff']:.1f}",
+          f"{figures['step1_mv']:.1f}", f"{figures['hand_step1_mv']:.1f}",
+          f"{figures.get('step1_ratio', math.nan):.2f}", f"{figures['step2_mv']:.1f}",
+          f"{figures['hand_step2_mv']:.1f}", f"{figures.get('step2_ratio', math.nan):.2f}"]
+         for name, figures in steps.items()])))
+    try:
+        deviations = level_agreement(level, {name: figures["error_mv"] for name, figures in steps.items()})
+        print("level bench against the settled level (mV): "
+              + ", ".join(f"{name} {value:+.3f}" for name, value in deviations.items()))
+    except StudyError as error:
+        failures.append(str(error))
+    try:
+        where, worst = start_holdoff({name: figures["startup_ns"] for name, figures in steps.items()}, start_ps)
+        print(f"start-up: {worst:.1f} ns at {where}, within the sequencer's G_START of {start_ps / 1000:g} ns, "
+              f"{math.ceil(start_ps / cycle_ps)} cycles of {cycle_ps / 1000:g} ns")
+    except StudyError as error:
+        failures.append(str(error))
+
     if failures:
         print("park: cross-check failed: " + "; ".join(failures), file=sys.stderr)
         return 1

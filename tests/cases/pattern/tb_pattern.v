@@ -1,7 +1,11 @@
 // Pattern stimulus and checker driving the sequencer on the array model
 `timescale 1ns/1ps
 
-module tb #(parameter integer REFRESH_INTERVAL_PS = 300000);
+module tb #(
+    parameter integer REFRESH_INTERVAL_PS = 300000,
+    parameter integer HOLDOFF             = 0,
+    parameter integer START_HOLDOFF_PS    = 210000
+);
 
     reg         PCLK = 1'b0;
     wire        RST_N, WEN, REN, RVALID, W_READY, R_READY, WE, RBL_DIS, PARK_EN, DONE;
@@ -11,12 +15,16 @@ module tb #(parameter integer REFRESH_INTERVAL_PS = 300000);
     // 10 ns PCLK, first rising edge at 5 ns
     always #5 PCLK = ~PCLK;
 
-    pattern_stimulus #(.REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS)) stimulus (
+    pattern_stimulus #(
+        .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF)
+    ) stimulus (
         .PCLK(PCLK), .W_READY(W_READY), .R_READY(R_READY), .RVALID(RVALID), .RDATA(RDATA),
         .WE(WE), .WWL_EN(WWL_EN), .RWL_EN(RWL_EN),
         .RST_N(RST_N), .WEN(WEN), .WADDR(WADDR), .WDATA(WDATA), .REN(REN), .RADDR(RADDR), .DONE(DONE));
 
-    gc_sequencer #(.REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS)) sequencer (
+    gc_sequencer #(
+        .REFRESH_INTERVAL_PS(REFRESH_INTERVAL_PS), .HOLDOFF(HOLDOFF), .START_HOLDOFF_PS(START_HOLDOFF_PS)
+    ) sequencer (
         .PCLK(PCLK), .RST_N(RST_N),
         .WEN(WEN), .WADDR(WADDR), .WDATA(WDATA), .REN(REN), .RADDR(RADDR),
         .RDATA(RDATA), .RVALID(RVALID), .W_READY(W_READY), .R_READY(R_READY),
@@ -105,8 +113,11 @@ module tb #(parameter integer REFRESH_INTERVAL_PS = 300000);
     localparam integer LIMIT = 4000;
     integer periods = 0;
 
+    // the bench's transient must end between DONE and the next read, a refresh that nobody logs
     always @(posedge DONE) begin
-        $display("done cycle %0d busy %0d", cycle, busy);
+        $display("done cycle %0d busy %0d at %0.3f ns", cycle, busy, $realtime);
+        wait (RWL_EN !== 16'h0000);
+        $display("next read at %0.3f ns", $realtime);
         repeat (4) @(posedge PCLK);
         $display("model errors %0d", array.errors);
         $finish(0);
