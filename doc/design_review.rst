@@ -496,7 +496,7 @@ Findings of the read hold-off review
 Rows 22 to 26 came from the review of the read hold-off, the margins and the run budget, which read
 the plan and the landed reports and ran nothing. Rows H2 to H6 came from a fresh review of our rule
 for the hold-off (a held cycle after the last write of a stream, and G_START with its own counter),
-which worked the cases by hand and on Icarus runs of the new sequencer. Rows H7 and H8 were found
+which worked the cases by hand and on Icarus runs of the new sequencer. Rows H7 to H9 were found
 while the change was built.
 
 .. list-table::
@@ -599,3 +599,14 @@ while the change was built.
      - The patch takes the finger only in pairs with dummies, which in park_gen is the input pair it
        was written for.
      - The faults ota_finger_lvs and ota_finger_offset in ``signoff run``.
+   * - H9
+     - With fine time steps the pattern bench at ff puts 1.511 V on the sense inverter's PMOS of
+       column 11 (drain S, source VDD) at a cycle start, as the discharge of a read bitline from the
+       clamp drives S below ground. With the bench's own steps the same run gives 1.478 V, so
+       pattern_stress is met only by 22 mV of resolution. It is the mechanism that gave 1.5095 V at
+       the ff crossing with wcs resistors.
+     - serious
+     - Not mended here. The margins work must size against the fine-step figure, and the edge or
+       the node that couples must change (architecture, Supplies and device rating).
+     - Open: margins:stress on signoff/pending, with both figures (Pattern bench, section Time
+       step).

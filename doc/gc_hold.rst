@@ -66,9 +66,10 @@ node fails both rows.
 Results
 -------
 
-``signoff run signoff/gc_array.toml`` of Tue Dec 22 18:17 UTC 2026 met every hold row on Magic's
-netlist of the whole block, with the park generator inside. Retention is taken at 27 C at each corner, and the step and stress at
-each corner's own temperature.
+``signoff run signoff/gc_array.toml`` on a clean clone of 514d42a (Wed Dec 23 06:45 UTC 2026) met
+every hold row on Magic's netlist of the whole block, with the park generator and its reservoir
+inside. Retention is taken at 27 C at each corner, and the step and stress at each corner's own
+temperature. The mismatch samples of the step and the stress are the retention samples, at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +96,16 @@ each corner's own temperature.
      - ff
    * - sn_step_mc
      - at most 150 mV
-     - 18.2 mV
-     - tt, sample 16
+     - 18.4 mV
+     - tt at 27 C, sample 19
    * - hold_stress
      - at most 1.5 V
      - 1.482 V
      - tt
+   * - hold_stress_mc
+     - at most 1.5 V
+     - 1.486 V
+     - tt at 27 C, sample 3
 
 No stored level came near its threshold within the window at any corner, so each retention figure is
 a lower bound. The stress is now in the write wordline driver of row 15: the gate of its latch
@@ -332,8 +337,9 @@ more slowly than the width. At tt it is 16 mV at 0.15 um, 133 mV at 2 um, 354 mV
 Run time
 --------
 
-The spec check of the whole run made 46 hold runs: the three corners and 20 mismatch samples, each
-once at 27 C for the retention rows and once at the corner's temperature for the step and stress
-rows. tt at 27 C is run twice, since signoff keys runs by their ``at`` setting. With the whole
+The spec check of the whole run now makes 26 hold runs: the three corners once at 27 C for the
+retention rows and once at the corner's temperature for the step and stress rows, and the 20
+mismatch samples at 27 C, which the retention, step and stress rows share. It made 46 before the
+step's samples moved to 27 C. With the whole
 block each run took 28 s to 47 s on one core (``make study`` of Tue Dec 22 05:31 UTC 2026), and the
 spec check 216 s on 8 cores (the signoff run of Tue Dec 22 05:41 UTC 2026). Each raw file is 37 MB.

@@ -50,8 +50,9 @@ The stimulus
 ------------
 
 The stimulus holds RST_N low for a few PCLK periods, then runs a fixed program. Each request is
-held until the sequencer accepts it. With G = 0 a read offered right after a write runs in the
-next cycle, in the first sense phase after WE falls. The start cycles below are those of every run
+held until the sequencer accepts it. R_READY is high in every write cycle, so a read offered
+beside a stream of writes is taken at the next cycle start (case i), and with G = 0 a read offered
+right after a write runs in the next cycle, in the first sense phase after WE falls. The start cycles below are those of every run
 of the bench, since the digital schedule does not depend on the analog side.
 
 .. list-table::
@@ -156,8 +157,8 @@ tests' small decks, gives a note in place of those four figures.
 Results
 -------
 
-The figures come from ``signoff sim signoff/gc_array.toml pattern`` of Tue Dec 22 23:29 UTC 2026,
-which made the same 26 runs that ``signoff run`` makes.
+The figures come from ``signoff run signoff/gc_array.toml`` on a clean clone of 514d42a (Wed Dec
+23 06:45 UTC 2026), whose spec check made the 26 pattern runs.
 
 .. list-table::
    :header-rows: 1
@@ -169,59 +170,182 @@ which made the same 26 runs that ``signoff run`` makes.
      - Stress (V)
      - RBL on '1' (mV)
    * - tt
-     - 0 of 464
-     - 2.001
-     - refresh read of word 0, bit 0, cycle 49
-     - 1.481
-     - 144.9
+     - 0 of 672
+     - 2.284
+     - refresh read of word 0, bit 0, cycle 198
+     - 1.483
+     - 139.9
    * - ss
-     - 0 of 464
-     - 2.785
-     - word 15, bit 1, cycle 92
-     - 1.482
-     - 123.4
+     - 0 of 672
+     - 2.709
+     - word 11, bit 0, cycle 205 (case i)
+     - 1.485
+     - 118.1
    * - ff
-     - 0 of 464
-     - 1.228
-     - word 0, bit 1, cycle 70
+     - 0 of 672
+     - 1.386
+     - word 0, bit 14, cycle 35
      - 1.478
-     - 128.0
+     - 160.3
    * - tt, 20 samples
      - 0 in every sample
-     - 1.961 to 2.411
-     - sample 13: word 15, bit 9, cycle 92
-     - 1.481 to 1.485
-     - 145.7 to 149.0
+     - 1.896 to 2.444
+     - sample 2: word 0, bit 8, cycle 35
+     - 1.481 to 1.486
+     - 139.7 to 142.6
    * - tt at 0.9 V
-     - 0 of 464
-     - 2.349
-     - word 9, bit 1, cycle 260
+     - 0 of 672
+     - 2.585
+     - word 0, bit 14, cycle 35
      - 1.488
-     - 90.6
+     - 87.8
    * - ss at 0.9 V
-     - 0 of 464
-     - 3.399
-     - word 10, bit 14, cycle 269
-     - 1.494
-     - 89.2
+     - 0 of 672
+     - 3.181
+     - word 11, bit 15, cycle 205 (case i)
+     - 1.492
+     - 85.7
    * - ff at 0.9 V
-     - 0 of 464
-     - 1.985
-     - word 15, bit 0, cycle 26
-     - 1.475
-     - 87.9
+     - 0 of 672
+     - 2.064
+     - word 0, bit 15, cycle 17
+     - 1.477
+     - 85.5
 
-Every row of the pattern is met: bit_errors, bit_errors_mc, access (2.785 ns at ss against
-10 ns), access_mc (2.411 ns), pattern_stress (1.482 V at ss against 1.5 V) and the stretch row
-bit_errors_0v9. The largest stress at the three corners is on the write wordline driver of row 0
-(xwwl0, an NMOS from VNEG to its gate node x) while WWL0 is at VNEG. At 0.9 V VNEG still follows
-VDD - 1.40 V, and the level shifter of the write wordline driver reaches 1.494 V at ss, 6 mV
-inside the rating. No row judges stress at 0.9 V.
+Every row of the pattern is met: bit_errors, bit_errors_mc, access (2.709 ns at ss against
+10 ns), access_mc (2.444 ns), pattern_stress (1.485 V at ss against 1.5 V), pattern_stress_mc
+(1.486 V), pattern_stress_0v9 (1.492 V at ss) and the stretch row bit_errors_0v9. The largest
+stress at the three corners is on a write wordline driver (an NMOS from VNEG to its gate node x),
+and at 0.9 V on its level shifter's PMOS from xb to enb. With fine time steps the ff run reaches
+1.511 V on a sense inverter's PMOS instead (section Time step), so the rating holds at ff only as
+the bench resolves it. The slowest reads at ss are now the reads of case i, each in a cycle that
+also writes, and the worst access of all, 3.181 ns at ss and 0.9 V, is 6 % below the 3.399 ns of
+the program with G = 8.
 
 The directed check of the periphery, with PWL sources in place of the sequencer, gave 2.55 ns at
-ss for its slowest read of '0' (Periphery, section Directed check). The pattern bench's 2.785 ns
-at ss is 9 % slower, on another word and cycle, after reads and writes that the directed check
-does not make.
+ss for its slowest read of '0' (Periphery, section Directed check), 6 % below the pattern bench's
+2.709 ns, on another word and cycle.
+
+Read after a write
+------------------
+
+G is the smallest hold-off at which two reads in the first sense phase after a write meet their
+bounds (architecture, Decoders and sequencer). The read of '1' of word 0 right after W15 0000
+(case g) may rise at most 20 mV above the same read after 8 idle cycles, and the read of '0' of
+word 0 right after W15 FFFF (case h) may not raise the worst access over the three corners and
+0.9 V by more than 10 %. Case g is the harder one. When WE falls, the 16 bitlines at 0 V are
+switched onto VPARK, which dips and then recovers through the sense phase, and the rising bitlines
+lift every floating RBL beside them.
+
+We ran the program with G = 0 first on the block as it was (``signoff sim signoff/gc_array.toml
+pattern --samples 0``, Wed Dec 23 05:47 UTC 2026), where VPARK had about 40 fF of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RBL, '1' after the write (mV)
+     - RBL, '1' after idle (mV)
+     - Rise (mV)
+     - Access, '0' after the write (ns)
+     - Access, '0' after idle (ns)
+   * - tt
+     - 6.63
+     - -15.55
+     - +22.2
+     - 1.646
+     - 1.631
+   * - ss
+     - -5.76
+     - -16.43
+     - +10.7
+     - 2.368
+     - 2.482
+   * - ff
+     - 18.14
+     - -14.23
+     - +32.4
+     - 1.043
+     - 1.022
+   * - tt at 0.9 V
+     - -7.85
+     - -15.74
+     - +7.9
+     - 1.856
+     - 1.857
+   * - ss at 0.9 V
+     - -10.36
+     - -15.80
+     - +5.4
+     - 2.506
+     - 2.513
+   * - ff at 0.9 V
+     - -2.38
+     - -15.70
+     - +13.3
+     - 1.491
+     - 1.677
+
+Case g missed at tt and ff. At ff VPARK stood at 0.334 V, half its level, when RWL rose 10 ns
+after WE fell, and the bitlines were still rising at 25 mV/ns. Following the architecture, a
+reservoir on VPARK came before a larger G. Runs of the same decks with an ideal capacitor on
+VPARK gave a rise of -0.4 mV at tt and 3.3 mV at ff with 1 pF, and less with 2 pF, so the park
+generator gained about 1.5 pF of MOS capacitors (Park generator, section Circuit). With it, in
+the run named under Results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RBL, '1' after the write (mV)
+     - RBL, '1' after idle (mV)
+     - Rise (mV)
+     - Access, '0' after the write (ns)
+     - Access, '0' after idle (ns)
+   * - tt
+     - -16.51
+     - -15.54
+     - -1.0
+     - 1.647
+     - 1.645
+   * - ss
+     - -16.39
+     - -16.42
+     - +0.0
+     - 2.482
+     - 2.482
+   * - ff
+     - -12.70
+     - -14.23
+     - +1.5
+     - 1.376
+     - 1.023
+   * - tt at 0.9 V
+     - -15.72
+     - -15.74
+     - +0.0
+     - 1.857
+     - 1.857
+   * - ss at 0.9 V
+     - -15.78
+     - -15.80
+     - +0.0
+     - 2.510
+     - 2.511
+   * - ff at 0.9 V
+     - -15.73
+     - -15.70
+     - -0.0
+     - 1.495
+     - 1.885
+
+The read of '1' after a write now rises at most 1.5 mV above the read after idle, against 20 mV
+allowed, and in the 20 mismatch samples by -1.7 mV to 0.5 mV. The worst access after the write,
+2.510 ns at ss and 0.9 V, is the worst after idle, 2.511 ns. The ff figures of case h, 1.376 ns
+against 1.023 ns, and the ff 0.9 V ones, 1.495 ns against 1.885 ns, differ by more than the time
+steps let us resolve, and the fine-step runs below put the read after the write 1.9 % slower at ff.
+G = 0 therefore meets both bounds, and it is the sequencer's default. The bench runs with G = 0,
+so every read that follows a write in the program runs in the first sense phase after WE falls.
 
 RBL disturbance
 ---------------
@@ -277,6 +401,83 @@ The values are for bit 0. Both runs read every bit right, the slowest read is re
 the bench's figure for it is 11 % high. A single read can come out 6 % low, so access figures here
 carry about 12 % either way, which is far inside the 10 ns row. The peak of RBL on the read of
 FFFF agrees within 0.3 mV (-15.7 mV against -15.5 mV).
+
+The G = 0 program raised the question why its ff read of word 0 in cycle 44, three cycles after
+W0 0000 and two after W15 0000, took 1.42 ns, 16 % more than any ff read with G = 8. We ran the
+first 1.1 us of that ff deck, without the reservoir, with the fine settings (Wed Dec 23 05:54 UTC
+2026, 23,167 time points and 11 minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle of the read of '0', bit 0
+     - Bench settings (ns)
+     - Fine steps (ns)
+     - Difference
+   * - 17, word 0
+     - 0.667
+     - 0.657
+     - +1.5 %
+   * - 26, word 0
+     - 1.008
+     - 1.192
+     - -15.4 %
+   * - 35, word 0
+     - 1.200
+     - 1.251
+     - -4.1 %
+   * - 44, word 0
+     - 1.422
+     - 1.177
+     - +20.8 %
+   * - 48, refresh of word 0
+     - 1.418
+     - 1.187
+     - +19.5 %
+
+With fine steps the read of cycle 44 takes 1.177 ns, within 1 % of the refresh read of the same
+word 110 ns later, and every read of a '0' written over a '1' takes 1.18 ns to 1.25 ns, as with
+G = 8. The RBL waveforms of cycle 44 and of case h's read after idle are within 16 mV of each
+other, and the bench's steps span DOUT's whole edge in one or two points, so its interpolated
+crossing lands anywhere on that edge. The slower read was therefore the bench's time steps and
+not the write before it. The one real difference between reads is the stored '0': one written
+over a '1' sits at 0.39 V at ff and takes about 1.2 ns, one left from the operating point at
+0.06 V takes 0.66 ns.
+
+We then ran the whole program of 514d42a with the fine settings at tt, ff and ss at 0.9 V (Wed Dec
+23 06:10 UTC 2026, 88,000 time points and about 35 minutes each), against the bench's runs of the
+same corners under Results. Each cell gives the bench's figure first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+     - ss at 0.9 V
+   * - Worst access (ns)
+     - 2.284, 1.948
+     - 1.386, 1.257
+     - 3.181, 3.072
+   * - Case g, RBL after the write and after idle (mV)
+     - -16.5, -15.5; -16.2, -15.7
+     - -12.7, -14.2; -15.0, -14.7
+     - -15.8, -15.8; -15.6, -15.6
+   * - Case h, access after the write and after idle (ns)
+     - 1.647, 1.645; 1.832, 1.816
+     - 1.376, 1.023; 1.195, 1.173
+     - 2.510, 2.511; 2.952, 2.930
+   * - Stress (V)
+     - 1.483, 1.489
+     - 1.478, 1.511
+     - 1.492, 1.494
+
+With fine steps the read of '1' after a write stays within 0.5 mV of the read after idle and the
+read of '0' after a write is 0.8 % to 1.9 % slower, so G = 0 holds with room. The bench's access
+figures run 4 % to 17 % high at these corners. The stress at ff, however, comes out 33 mV higher
+with fine steps, 1.511 V on the sense inverter's PMOS of column 11 (drain S, source VDD) at the
+start of cycle 45, as the discharge of its RBL from the clamp drives S below ground. That is over
+the 1.5 V rating, and it stands on signoff/pending under margins:stress (design review, row H9).
 
 Planted fault
 -------------
@@ -343,10 +544,15 @@ neither is mended:
   temperature the block stays at 1.478 V, so the resistor corner moves this node by about 30 mV,
   which we have not traced.
 
-At fast_hot_low_supply VPARK settles 380 ns after the park bench's second bitline step, against
-at most 118 ns at ss and 0.9 V, from which G = 8 (160 ns) was sized. The pattern bench shows no
-error there. The three misses stand under their crossings rows on signoff/pending with these
-figures.
+At fast_hot_low_supply VPARK settled 380 ns after the park bench's second bitline step, against
+at most 118 ns at ss and 0.9 V, from which G = 8 (160 ns) was sized, and the row stayed open for
+that. G is now sized from the read after a write, so this crossing was run again with the
+reservoir and G = 0 (``signoff sim signoff/crossings.toml pattern`` and ``park`` at
+fast_hot_low_supply, Wed Dec 23 06:22 UTC 2026). It reads every bit right, with 1.130 ns of access
+and 1.476 V of stress, the read of '1' after the all-'0' write rises 0.4 mV above the same read
+after idle, and the park level is 3.76 mV off with 1.154 V of stress. Every crossing row is met there,
+and the row has left signoff/pending. The other two crossings were not run again, and their rows
+stand with the figures above, taken before the reservoir.
 
 Run time
 --------
@@ -397,9 +603,8 @@ Not covered
 
 - The bench refreshes every 1 us. The sequencer's 0.3 us interval is covered by the Icarus tests
   only.
-- With G = 8 no read follows a write in the next cycle, so the hazard of design-review row 16 in
-  which WE falls in a read's sense phase can't occur in the bench. The read of case b is offered
-  at once and runs G cycles later.
+- With G = 0 no cycle is held, so the bench never runs a read in a held cycle. That case, with
+  G above 0, is covered by the Icarus tests only.
 - signoff notes that the pattern deck's operating point needed ngspice's fallback. Verilator
   starts every register at 0, and the sequencer's reset acts on the first PCLK edge at 5 ns, so at
   time 0 RBL_DIS and PARK_EN are low and the read bitlines and VPARK have no DC path. From 5 ns on

@@ -140,10 +140,12 @@ Level and stress
 ----------------
 
 benches/park.sp runs the extracted park_gen with its 16 write bitline drivers, each loaded with
-10 fF of bitline. PARK_EN rises at 20 ns and the level is read at 1.5 us. ``error_mv`` is VPARK
-minus k VDD there. The park_error row asks for its mean plus and minus three sigma of 30 samples
-to lie within 15 mV at each corner. The figures below come from the signoff run of Tue Dec 22
-18:17 UTC 2026.
+10 fF of bitline. PARK_EN is high throughout, so the operating point is the settled level, and
+``error_mv`` is VPARK minus k VDD there. A transient from that point then writes all '1' and all
+'0', 100 ns apart, for the stress of the drivers and the follower as the bitlines are parked. The
+park_error row asks for the mean plus and minus three sigma of 30 samples to lie within 15 mV at
+each corner. The figures below come from ``signoff run signoff/gc_array.toml`` on a clean clone of
+514d42a (Wed Dec 23 06:45 UTC 2026).
 
 .. list-table::
    :header-rows: 1
@@ -155,33 +157,46 @@ to lie within 15 mV at each corner. The figures below come from the signoff run 
      - Mean - 3 sigma (mV)
      - Mean + 3 sigma (mV)
      - Stress (V)
+     - Stress, largest sample (V)
    * - tt, 1.2 V, 27 C
-     - -0.43
-     - -0.52
-     - 1.25
-     - -4.27
-     - 3.23
-     - 1.279
+     - -0.44
+     - -0.72
+     - 1.48
+     - -5.15
+     - 3.71
+     - 1.282
+     - 1.289
    * - ss, 1.08 V, 125 C
-     - -1.47
-     - -1.55
-     - 1.20
-     - -5.13
-     - 2.04
-     - 1.158
+     - -1.48
+     - -1.77
+     - 1.44
+     - -6.10
+     - 2.56
+     - 1.159
+     - 1.168
    * - ff, 1.32 V, -55 C
-     - 1.35
-     - 1.23
-     - 1.31
-     - -2.71
-     - 5.17
-     - 1.394
+     - 1.33
+     - 1.05
+     - 1.52
+     - -3.50
+     - 5.60
+     - 1.398
+     - 1.403
 
-Both rows are met at every corner, park_error with 9.8 mV to spare and park_stress with 0.11 V.
-The systematic error stays within the 2 mV budget at every corner. Signoff draws the same 30 seeds
-at each corner, and that draw happens to give a low sigma. The study's 200 samples at tt give
-1.91 mV (next section). With that sigma the worst corner would reach 7.3 mV, which
-still leaves 7.7 mV to the limit.
+park_error, park_stress and park_stress_mc are met at every corner, park_error with 8.9 mV to spare
+and the stress with 0.1 V. The systematic error stays within the 2 mV budget at every corner.
+Signoff draws the same 30 seeds at each corner. The reservoir's devices take part of that draw,
+so the samples differ from those of the run before the reservoir, whose worst figure was 5.17 mV
+at ff. The study's 200 samples at tt give a sigma of 1.87 mV (next section), against 1.48 mV here.
+
+Until this change the bench ran 2.4 us of transient, from PARK_EN rising, and read the level at
+1.5 us. With the reservoir the start-up takes up to 202 ns and the level settles to 0.1 mV only
+several hundred ns later, so a short transient would have to run longer than before. The level
+from the operating point agrees with the step bench's level at 1.5 us within 8 uV at every corner
+and at 0.9 V, and the park study fails beyond 0.1 mV. A start near k VDD (``.nodeset``) spares the
+operating point its gmin stepping, which took nine tenths of its Newton iterations. A run of the
+bench takes 1.5 s on one core of the loaded machine, against 5 s for the bench before (Pattern
+bench, section Run time).
 
 Hand comparison
 ---------------

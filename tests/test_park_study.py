@@ -207,3 +207,18 @@ def test_parked_bitline_holds_its_driver_at_the_data():
     one, zero = park.bitline_body(0.5, 1, 10.0), park.bitline_body(0.5, 0, 10.0)
     assert "vdin DIN 0 {vdd}" in one and "vdin DIN 0 0" in zero
     assert "vwe WE 0 0" in one and "vpark VPARK 0 {0.5 * vdd}" in one and "cwbl WBL 0 10f" in one
+
+
+def test_stream_period_of_the_step_bench():
+    assert park.bench_value(park.STEP_BENCH.read_text(), "period", "n") == 40.0
+
+
+def test_hand_stream_is_the_mean_current_over_gm():
+    # 16 x 15 fF at 0.6 V every 40 ns is 3.6 uA, over 45 uS
+    assert park.hand_stream(15.0, 0.6, 1.2, 40.0, 45e-6) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("one, period, gm", [(0.0, 40.0, 45e-6), (15.0, 0.0, 45e-6), (15.0, 40.0, 0.0)])
+def test_hand_stream_of_nothing_fails(one, period, gm):
+    with pytest.raises(StudyError, match="stream"):
+        park.hand_stream(one, 0.6, 1.2, period, gm)

@@ -114,12 +114,26 @@ def bitline_control():
             "echo \"bitline_ff = $&bitline_ff\""]
 
 
+def bench_value(bench, name, unit):
+    """A number of the bench's .param lines given in the unit's prefix, f or n, as that number."""
+    found = re.findall(rf"^\.param\b.*?\b{name}\s*=\s*([\d.]+){unit}(?=\s|$)", bench, re.M | re.I)
+    if len(found) != 1:
+        raise StudyError(f"the step bench gives {name} {len(found)} times, not once in {unit}")
+    return float(found[0])
+
+
 def bitline_ff(bench):
     """The capacitance of one bitline in a park bench, from its .param cwbl, in fF."""
-    found = re.findall(r"^\.param\b.*?\bcwbl\s*=\s*([\d.]+)f\b", bench, re.M | re.I)
-    if len(found) != 1:
-        raise StudyError(f"the step bench gives cwbl {len(found)} times, not once in fF")
-    return float(found[0])
+    return bench_value(bench, "cwbl", "f")
+
+
+def hand_stream(one_ff, level_v, vdd, period_ns, gm_input, count=16):
+    """VPARK's offset in mV while the follower sinks count bitlines at '1' parked once a period: their
+    mean current over the input pair's gm, which a 5-transistor OTA needs to pass that current."""
+    if one_ff <= 0 or period_ns <= 0 or gm_input <= 0:
+        raise StudyError(f"a stream of {one_ff:g} fF bitlines every {period_ns:g} ns against a gm of {gm_input:g} S")
+    current = count * one_ff * 1e-15 * (vdd - level_v) / (period_ns * 1e-9)
+    return 1000 * current / gm_input
 
 
 def hand_steps(vpark_ff, level_v, vdd, one_ff, zero_ff, count=16):
@@ -287,6 +301,7 @@ def main(argv=None):
                                                            samples_control(park.ratio, SAMPLES, SEED), mismatch),
                          None, SAMPLES))
         bitline = bitline_ff(STEP_BENCH.read_text())
+        period = bench_value(STEP_BENCH.read_text(), "period", "n")
         for name, corner in supplies().items():
             jobs.append((f"bench_{name}", with_drivers,
                          hold.compose(LEVEL_BENCH.read_text(), corner, corner.temperature, library),
@@ -353,18 +368,23 @@ def main(argv=None):
         hand_one, hand_zero = hand_steps(probe["vpark_ff"], probe["level_v"], corner.vdd, one, zero)
         steps[name].update(vpark_ff=probe["vpark_ff"], one_ff=one, zero_ff=zero, hand_step1_mv=hand_one,
                            hand_step2_mv=hand_zero)
-        for key, hand in (("step1_mv", hand_one), ("step2_mv", hand_zero)):
+        checks = [("step1_mv", hand_one), ("step2_mv", hand_zero)]
+        if name in CORNERS:
+            hand = hand_stream(one, probe["level_v"], corner.vdd, period, results[f"gain_{name}"]["gm_input"])
+            steps[name]["hand_stream_mv"] = hand
+            checks.append(("stream_mv", hand))
+        for key, hand in checks:
             try:
-                steps[name][f"{key[:5]}_ratio"] = ratio_check(f"{name} {key}", steps[name][key], hand)
+                steps[name][f"{key.split('_')[0]}_ratio"] = ratio_check(f"{name} {key}", steps[name][key], hand)
             except StudyError as error:
                 failures.append(str(error))
     level = {name: results[f"bench_{name}"]["error_mv"] for name in supplies()}
     with open(arguments.out / "steps.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        extra = ("vpark_ff", "one_ff", "zero_ff", "hand_step1_mv", "hand_step2_mv")
+        extra = ("vpark_ff", "one_ff", "zero_ff", "hand_step1_mv", "hand_step2_mv", "hand_stream_mv")
         writer.writerow(["run", *STEP_KEYS, *extra, "bench_error_mv"])
-        writer.writerows([name, *(f"{figures[key]:.6g}" for key in STEP_KEYS + extra), f"{level[name]:.6g}"]
-                         for name, figures in steps.items())
+        writer.writerows([name, *(f"{figures.get(key, math.nan):.6g}" for key in STEP_KEYS + extra),
+                          f"{level[name]:.6g}"] for name, figures in steps.items())
     print()
     print("\n".join(ngspice.markdown(
         ["Run", "Start-up (ns)", "Settling after all '1' (ns)", "Settling after all '0' (ns)",
@@ -373,6 +393,9 @@ def main(argv=None):
           f"{figures['stream_mv']:.1f}", f"{figures['stream_peak_mv']:.0f}", f"{figures['error_mv']:.3f}",
           f"{level[name]:.3f}"] for name, figures in steps.items()])))
     print()
+    print("stream offset against the mean current of the parked bitlines over gm(XM1): " + ", ".join(
+        f"{name} {steps[name]['stream_mv']:.1f} mV, hand {steps[name]['hand_stream_mv']:.1f} mV, "
+        f"ratio {steps[name].get('stream_ratio', math.nan):.2f}" for name in CORNERS))
     print(f"steps against charge sharing, the bench's bitlines being {bitline:g} fF and their drivers:")
     print("\n".join(ngspice.markdown(
         ["Run", "VPARK (fF)", "Bitline at '1', '0' (fF)", "After all '1' (mV)", "Hand (mV)", "Ratio",
