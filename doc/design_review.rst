@@ -496,8 +496,8 @@ Findings of the read hold-off review
 Rows 22 to 26 came from the review of the read hold-off, the margins and the run budget, which read
 the plan and the landed reports and ran nothing. Rows H2 to H6 came from a fresh review of our rule
 for the hold-off (a held cycle after the last write of a stream, and G_START with its own counter),
-which worked the cases by hand and on Icarus runs of the new sequencer. Rows H7 to H9 were found
-while the change was built.
+which worked the cases through by reasoning and on Icarus runs of the new sequencer. Rows H7 to H9
+were found while the change was built.
 
 .. list-table::
    :header-rows: 1

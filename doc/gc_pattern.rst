@@ -351,14 +351,18 @@ RBL disturbance
 ---------------
 
 The plan expects WWL release and WBL edges to move a floating RBL by a few mV. The figure here is
-far larger, 88 mV to 149 mV at the corners and 168 mV at one crossing. In every one of the 30 runs
-the highest level falls on a read of a checkerboard word (5555 or AAAA) in a cycle that writes
-nothing, and never on case f with its opposite write-bitline edges. In a checkerboard read both
+far larger, 118 mV to 160 mV at the corners, 140 mV to 143 mV over the samples and 86 mV to 88 mV
+at 0.9 V (88 mV to 149 mV before the reservoir and cases g to i, and 168 mV at one crossing). The
+architecture budgets 50 mV, which stands open as margins:rbl_disturbance. In every run the highest
+level falls on a read of a checkerboard word: the counted read of 5555 at tt, case f's read of
+AAAA in the cycle after its write at ss, ff and at tt and ff at 0.9 V, and a read of AAAA beside a
+write in case i at ss and 0.9 V. The reads of case g, whose word holds FFFF, stay 12 mV to 17 mV
+below ground. In a checkerboard read both
 neighbours of a column that reads '1' read '0', so their RBLs rise to the clamp, 0.73 V to 0.92 V
 over the corners (Periphery, section Directed check). The read of word 0 holding FFFF at tt, where
 no neighbour rises, peaks at -15 mV (the time-step run below). This points at coupling between
 neighbouring read bitlines rather than at the write side. We have not split the coupling into its
-paths. DOUT stays at VDD, because the sense inverter trips at 0.38 V to 0.46 V, more than 230 mV
+paths. DOUT stays at VDD, because the sense inverter trips at 0.38 V to 0.46 V, more than 220 mV
 above the highest level seen (Periphery, section Sense path).
 
 This figure reads the RBL nets inside the block. Under a planted layout fault those nets are not
@@ -557,52 +561,132 @@ stand with the figures above, taken before the reservoir.
 Run time
 --------
 
-``signoff run`` makes 26 pattern runs: the three corners, 20 mismatch samples at tt and the three
-corners at 0.9 V for the stretch row. The rows bit_errors, access and pattern_stress share the
-corner runs, and bit_errors_mc and access_mc the samples. In the spec check of the clean-clone CI
-run of Wed Dec 23 00:20 UTC 2026 on the 8-core machine, with eight runs at a time, each pattern run
-took 292 s to 370 s (median 314 s), against 56 s to 67 s for a hold run and 12 s to 25 s for a
-park run. The pattern runs took 8,450 of the spec check's 13,000 core seconds, and the spec check
-took 1,648 s, against 627 s before the pattern bench. The planted short adds three pattern runs
-in a row to the fault checks, 1,030 s, which stay shorter than the 1,417 s of the park
-generator's dropped-finger fault with its 93 runs. An early run with the sequencer's refresh of
-0.3 us, beside one other run, took 505 s for 7,553 time points and 26,988 iterations, about 19 ms
-an iteration, and 406 s of it went to loading the matrix, that is to evaluating the kit's PSP
-models.
+The architecture asks for the spec check of ``signoff run signoff/gc_array.toml`` at 0.7 or less
+of 77dd5d9's and the fault check at 0.6 or less, on one machine in one session. We timed clean
+clones of 77dd5d9 and of the new design (514d42a, whose later commits change no bench, cell or
+RTL logic) on the 8-core machine of this session, with nothing else running, three times each in
+turn. The machine's speed drifted by a third over those hours: the same commit's spec check took
+552 s to 784 s. The last pair, run back to back, is the one we compare. Times are in seconds and
+of Wed Dec 23 2026 (UTC).
 
 .. list-table::
    :header-rows: 1
 
-   * - Runs
-     - Planned (architecture, section Run budget)
-     - Measured
+   * - Clean clone
+     - Start
+     - Spec check
+     - Fault check
+     - Whole signoff run
+   * - 77dd5d9
+     - 05:10
+     - 671
+     - 518
+     - 1,189
+   * - 514d42a
+     - 06:46
+     - 879
+     - 589
+     - 1,468
+   * - 77dd5d9
+     - 07:14
+     - 784
+     - 557
+     - 1,342
+   * - 99fdfe6, inside its .ci/run
+     - 07:40
+     - 633
+     - 548, the study's runs beside it
+     - not timed apart
+   * - 514d42a
+     - 08:01
+     - 559
+     - 423
+     - 982
+   * - 77dd5d9
+     - 08:24
+     - 552
+     - 480
+     - 1,033
+
+In the last pair the new design's spec check is 1.01 times 77dd5d9's and its fault check 0.88
+times, against the aims of 0.7 and 0.6, so neither aim is met. The whole .ci/run of 99fdfe6 took
+1,257 s (21 minutes), with the study's runs beside the fault check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, last pair
+     - Runs, 77dd5d9
+     - Median run, 77dd5d9
+     - Core time, 77dd5d9
+     - Runs, 514d42a
+     - Median run, 514d42a
+     - Core time, 514d42a
    * - pattern
-     - 26 runs of 90 s
-     - 26 runs of 292 s to 370 s, 1,274 s for all of them
-   * - spec check
-     - about 15 minutes with every bench
-     - 1,648 s without the vmin and sweep benches
-   * - fault checks
-     - 10 minutes for 7 faults
-     - 1,425 s for the 6 built, in parallel, the short's 3 runs taking 1,030 s
-   * - CI
-     - within 60 minutes
-     - 3,689 s with the study before ``signoff run`` (see below)
+     - 26
+     - 111 s
+     - 2,879 s
+     - 26
+     - 135 s
+     - 3,630 s
+   * - hold
+     - 46
+     - 21 s
+     - 1,001 s
+     - 26
+     - 26 s
+     - 684 s
+   * - park
+     - 93
+     - 4.9 s
+     - 482 s
+     - 93
+     - 1.0 s
+     - 120 s
 
-The plan's 90 s assumed 32 cycles, while the G hold-off makes the program 271 cycles long. The
-costly part is the 68 cycles in which the array is written or read, about 40 time points each,
-against 4 for an idle cycle.
+The spec check is bound by its core time, eight runs at a time, and the pattern runs are four
+fifths of it. A park run takes a fifth of its time (1.04 s against 6.0 s side by side on the quiet
+machine, 0.17), and the hold runs are 26 instead of 46, which together save 680 core seconds. The
+pattern runs gave 750 back. Two runs of the tt pattern deck of each commit side by side on the
+quiet machine took 128 s and 153 s, with 16,352 and 18,677 Newton iterations and 3,854 and 4,245
+time points. G = 0 removed the idle cycles of the hold-off and the transient now ends with the
+program, 1.3 us sooner, but cases g, h and i, which the architecture asks for, add 16 cycles that
+use the array, 82 against 66, and one refresh. At about 40 time points for such a cycle against 4
+for an idle one, that is 14 % more iterations, and the median pattern run in the last pair is 21 %
+longer. A hold run is also 22 % longer in that pair (26 s against 21 s), which we have not traced.
 
-That CI run went 1.5 minutes over the hour. Its ``make study`` took 8.2 minutes before
-``signoff run`` began, while the fault checks, which run one job each, left two to six of the
-eight cores idle for most of their 24 minutes. .ci/run therefore starts the study's runs once the
-fault checks have begun, and waits for both.
+.. list-table::
+   :header-rows: 1
+
+   * - Fault, last pair
+     - 77dd5d9
+     - 514d42a
+   * - ota_finger_offset, 93 park runs in a row
+     - 477 s
+     - 139 s
+   * - sn_rbl_short, build and 3 pattern runs
+     - 359 s
+     - 419 s
+   * - wide_write_transistor, 3 hold runs
+     - 265 s
+     - 272 s
+   * - wide_write_transistor_step, 3 hold runs
+     - 89 s
+     - 87 s
+
+The fault check is as long as its slowest fault. The park fault's 93 runs in a row now take 139 s
+against 477 s, and the storage-node short, whose three pattern runs go two at once and then one,
+leads it at 419 s. A pattern run alone on the machine takes 130 s to 150 s, so the short cannot come
+below about 300 s while its bench runs this program, and 0.6 of the fault check, 288 s, is out of
+its reach. No program, sample or corner was cut to save time.
 
 Not covered
 -----------
 
 - The bench refreshes every 1 us. The sequencer's 0.3 us interval is covered by the Icarus tests
   only.
+- Fine time steps were run at tt, ff and ss at 0.9 V only, and the bench's own steps under-resolve
+  both its access figures and the undershoot of a sense node, as section Time step shows.
 - With G = 0 no cycle is held, so the bench never runs a read in a held cycle. That case, with
   G above 0, is covered by the Icarus tests only.
 - signoff notes that the pattern deck's operating point needed ngspice's fallback. Verilator

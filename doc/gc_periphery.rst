@@ -28,9 +28,9 @@ is signed off on its own (drc, lvs and pex) as well as inside gc_array_16x16.
      - 1.825 x 13.415
      - discharge NMOS on RBL, sense inverter with a weak long PMOS, two buffer inverters to DOUT
    * - gc_array_16x16
-     - 69.15 x 114.97
-     - the matrix (gc_matrix_16x16), 16 of each cell above and the park generator (park_gen),
-       31.05 um2 per bit
+     - 69.15 x 124.73
+     - the matrix (gc_matrix_16x16), 16 of each cell above and the park generator (park_gen) with
+       its reservoir, 33.69 um2 per bit
 
 The schematics are hand-written subcircuits in cells/, with their sizes in cells/periphery.toml.
 Both the netlist writer and the layout generators read that file, so a change of size reaches the

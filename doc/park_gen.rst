@@ -195,8 +195,9 @@ several hundred ns later, so a short transient would have to run longer than bef
 from the operating point agrees with the step bench's level at 1.5 us within 8 uV at every corner
 and at 0.9 V, and the park study fails beyond 0.1 mV. A start near k VDD (``.nodeset``) spares the
 operating point its gmin stepping, which took nine tenths of its Newton iterations. A run of the
-bench takes 1.5 s on one core of the loaded machine, against 5 s for the bench before (Pattern
-bench, section Run time).
+bench takes 1.0 s in the median under the spec check's load, against 4.9 s for the bench before in
+the run next to it, and 1.04 s against 6.0 s side by side on the quiet machine (Pattern bench,
+section Run time).
 
 Hand comparison
 ---------------

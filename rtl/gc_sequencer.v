@@ -115,7 +115,7 @@ module gc_sequencer #(
     wire read_now = refresh_read || take_read;
 
     // A read that follows a write without one of its own keeps WE high, with the bitlines on the
-    // last data, so WE falls a cycle later and never just before a sense phase.
+    // last data, so that WE never falls at the start of a cycle that reads while G is above 0.
     wire hold_we = HOLDOFF > 0 && writing && !write_now && read_now;
     wire next_we = write_now || hold_we;
     wire [HOLD_BITS-1:0] next_quiet = WE && !next_we ? AFTER_FALL[HOLD_BITS-1:0] :
