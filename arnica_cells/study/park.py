@@ -300,14 +300,14 @@ def main(argv=None):
             jobs.append((f"samples_{label}", measured, deck(f"park samples, {label}", CORNERS["tt"], library, FOLLOWER,
                                                            samples_control(park.ratio, SAMPLES, SEED), mismatch),
                          None, SAMPLES))
-        bitline = bitline_ff(STEP_BENCH.read_text())
-        period = bench_value(STEP_BENCH.read_text(), "period", "n")
+        level_bench, step_bench = LEVEL_BENCH.read_text(), STEP_BENCH.read_text()
+        bitline = bitline_ff(step_bench)
+        period = bench_value(step_bench, "period", "n")
         for name, corner in supplies().items():
-            jobs.append((f"bench_{name}", with_drivers,
-                         hold.compose(LEVEL_BENCH.read_text(), corner, corner.temperature, library),
+            jobs.append((f"bench_{name}", with_drivers, hold.compose(level_bench, corner, corner.temperature, library),
                          ("error_mv",), None))
-            jobs.append((f"step_{name}", with_drivers,
-                         hold.compose(STEP_BENCH.read_text(), corner, corner.temperature, library), STEP_KEYS, None))
+            jobs.append((f"step_{name}", with_drivers, hold.compose(step_bench, corner, corner.temperature, library),
+                         STEP_KEYS, None))
             jobs.append((f"reservoir_{name}", with_drivers,
                          deck("park reservoir", corner, library, RESERVOIR, reservoir_control()),
                          ("level_v", "vpark_ff"), None))
@@ -365,15 +365,18 @@ def main(argv=None):
     for name, corner in supplies().items():
         probe = results[f"reservoir_{name}"]
         one, zero = (results[f"bitline_{data}_{name}"]["bitline_ff"] for data in (1, 0))
-        hand_one, hand_zero = hand_steps(probe["vpark_ff"], probe["level_v"], corner.vdd, one, zero)
-        steps[name].update(vpark_ff=probe["vpark_ff"], one_ff=one, zero_ff=zero, hand_step1_mv=hand_one,
-                           hand_step2_mv=hand_zero)
-        checks = [("step1_mv", hand_one), ("step2_mv", hand_zero)]
-        if name in CORNERS:
-            hand = hand_stream(one, probe["level_v"], corner.vdd, period, results[f"gain_{name}"]["gm_input"])
-            steps[name]["hand_stream_mv"] = hand
-            checks.append(("stream_mv", hand))
+        steps[name].update(vpark_ff=probe["vpark_ff"], one_ff=one, zero_ff=zero)
+        try:
+            hand_one, hand_zero = hand_steps(probe["vpark_ff"], probe["level_v"], corner.vdd, one, zero)
+            checks = [("step1_mv", hand_one), ("step2_mv", hand_zero)]
+            if name in CORNERS:
+                checks.append(("stream_mv", hand_stream(one, probe["level_v"], corner.vdd, period,
+                                                        results[f"gain_{name}"]["gm_input"])))
+        except StudyError as error:
+            failures.append(f"{name}: {error}")
+            checks = []
         for key, hand in checks:
+            steps[name][f"hand_{key}"] = hand
             try:
                 steps[name][f"{key.split('_')[0]}_ratio"] = ratio_check(f"{name} {key}", steps[name][key], hand)
             except StudyError as error:
@@ -394,16 +397,16 @@ def main(argv=None):
           f"{level[name]:.3f}"] for name, figures in steps.items()])))
     print()
     print("stream offset against the mean current of the parked bitlines over gm(XM1): " + ", ".join(
-        f"{name} {steps[name]['stream_mv']:.1f} mV, hand {steps[name]['hand_stream_mv']:.1f} mV, "
+        f"{name} {steps[name]['stream_mv']:.1f} mV, hand {steps[name].get('hand_stream_mv', math.nan):.1f} mV, "
         f"ratio {steps[name].get('stream_ratio', math.nan):.2f}" for name in CORNERS))
     print(f"steps against charge sharing, the bench's bitlines being {bitline:g} fF and their drivers:")
     print("\n".join(ngspice.markdown(
         ["Run", "VPARK (fF)", "Bitline at '1', '0' (fF)", "After all '1' (mV)", "Hand (mV)", "Ratio",
          "After all '0' (mV)", "Hand (mV)", "Ratio"],
         [[name, f"{figures['vpark_ff']:.0f}", f"{figures['one_ff']:.1f}, {figures['zero_ff']:.1f}",
-          f"{figures['step1_mv']:.1f}", f"{figures['hand_step1_mv']:.1f}",
+          f"{figures['step1_mv']:.1f}", f"{figures.get('hand_step1_mv', math.nan):.1f}",
           f"{figures.get('step1_ratio', math.nan):.2f}", f"{figures['step2_mv']:.1f}",
-          f"{figures['hand_step2_mv']:.1f}", f"{figures.get('step2_ratio', math.nan):.2f}"]
+          f"{figures.get('hand_step2_mv', math.nan):.1f}", f"{figures.get('step2_ratio', math.nan):.2f}"]
          for name, figures in steps.items()])))
     try:
         deviations = level_agreement(level, {name: figures["error_mv"] for name, figures in steps.items()})
