@@ -341,8 +341,7 @@ with the drivers and sense path as schematics, and were mended before the cells 
        shift PMOS or a longer latch NMOS did not bring it under 1.5 V.
      - serious
      - NMOS capacitors of 2 um by 1 um (XC1, XC2) from X and XB to VNEG in the isolated p-well,
-       which hold the lift to a few tens of mV. With a 50 ps WWL_EN edge the driver alone then
-       peaks at 1.46 V to 1.48 V.
+       which hold the lift to a few tens of mV.
      - Done: the directed check's stress figure and hold_stress, both through the block's own
        drivers.
    * - P2
@@ -354,6 +353,12 @@ with the drivers and sense path as schematics, and were mended before the cells 
        gave 1.45 V at ff; 3 um gave 1.48 V.
      - Done: the directed check's stress figure. The pattern bench's stress row will see the same
        case on every read.
+   * - P3
+     - Outside CI, a drive-1 kit flip-flop on WWL_EN took the extracted driver's XPS2 to 1.508 V
+       at tt.
+     - moderate
+     - Periphery's port table bars WWL_EN edges under 0.1 ns and ties VNEG to VDD - 1.40 V.
+     - None.
 
 Findings of the two-port cycle
 ------------------------------

@@ -148,24 +148,34 @@ WE, VPARK and RBL_DIS run along their rows of column cells and are pinned at the
    * - Port
      - Layer
      - Where it is pinned
+     - Requirement
    * - VDD, VSS, VNEG
      - Metal2
      - bottom end of the row cells' strips
+     - VNEG = VDD - 1.40 V, and it must follow VDD over the whole supply range.
    * - WWL_EN0 to 15, RWL_EN0 to 15
      - Metal3
      - left edge, on each row's tracks
+     - WWL_EN must rise and fall no faster than the 0.1 ns edges of the block's checks. A drive-1
+       flip-flop of the kit that drives the pin directly is faster, and the level shifter of the
+       write wordline driver then exceeds the 1.5 V rating, so the wiring or a buffer must slow the
+       edge.
    * - DIN0 to 15
      - Metal2
      - top edge of each write bitline driver
+     -
    * - DOUT0 to 15
      - Metal2
      - bottom edge of each sense path
+     -
    * - WE, VPARK, RBL_DIS
      - Metal3
      - left end of their lines
+     -
    * - PARK_EN
      - Metal3
      - left edge, at the end of the line from park_gen
+     -
 
 Directed check
 --------------
@@ -282,6 +292,5 @@ Not covered
   comes with the decoders and sequencer. gc_array:spec:access stays open until then.
 - The directed check runs no mismatch samples and no crossings of the corners.
 - The stress figures leave 12 mV to 18 mV to the rating. The check uses 0.1 ns edges on WWL_EN and
-  the hold bench 0.2 ns. A bench of the driver alone, run outside CI with 50 ps edges and the
-  schematic's sizes, gave 1.46 V to 1.48 V.
+  the hold bench 0.2 ns. With edges faster than 0.1 ns the extracted driver exceeds the rating.
 - The cells have no LEF view yet, and the antenna and density rules were not run.

@@ -6,7 +6,12 @@ it next to the macro with the kit's standard cells. gc_sequencer takes user writ
 refreshes one row at a time and keeps the write bitlines parked between accesses. It drives the
 array through two decoders, gc_write_decoder and gc_read_decoder, which turn a 4-bit address and an
 enable into a one-hot WWL_EN or RWL_EN. Every output of all three is a single-edge flip-flop on the
-phase clock PCLK, and no gate stands between a WWL_EN or RWL_EN flip-flop and its port.
+phase clock PCLK, and no decoding gate stands between a WWL_EN or RWL_EN flip-flop and its port. A
+buffer there is allowed, because it can't glitch.
+
+WWL_EN must rise and fall no faster than the 0.1 ns edges of the block's checks. A drive-1
+flip-flop of the kit that drives the pin directly is faster, and the level shifter of the write
+wordline driver then exceeds the 1.5 V rating, so the wiring or a buffer must slow the edge.
 
 The cycle
 ---------
@@ -128,9 +133,10 @@ Driving the macro without this RTL
 WWL_EN and RWL_EN must be free of glitches. A pulse on WWL_EN, however short, can pass the write
 wordline driver and overwrite an unselected row, and a pulse on RWL_EN charges a floating read
 bitline. A decoder built from gates glitches while its address changes, so whatever drives these
-inputs must take each bit from a flip-flop. The rest of the cycle above applies as well: WWL_EN
-must fall before WE falls or DIN changes, WE and DIN must not move while RBL_DIS is low, and RWL_EN
-must not be high while RBL_DIS is high.
+inputs must take each bit from a flip-flop, with no decoding gate after it. The limit on WWL_EN's
+edges above holds too, and so does the rest of the cycle: WWL_EN must fall before WE falls or DIN
+changes, WE and DIN must not move while RBL_DIS is low, and RWL_EN must not be high while RBL_DIS
+is high.
 
 A read and a write of the same row in one cycle return the new data, because the cell is written
 in the discharge phase, before RWL rises. This write-through rule holds for the block itself and
