@@ -41,7 +41,8 @@ study: study-extract
 	$(MAKE) study-runs
 
 study-extract: $(VIEWS)
-	signoff extract signoff/gc_array.toml gc_tile gc_matrix_16x16 rbl_sense wbl_driver park_gen gc_array_16x16
+	signoff extract signoff/gc_array.toml gc_tile gc_matrix_16x16 wwl_driver rbl_sense wbl_driver park_gen \
+		gc_array_16x16
 
 # The runs read build/extracted and write build/study only, so they may go on beside signoff run.
 study-runs:
@@ -51,6 +52,7 @@ study-runs:
 		--cell-results build/study/cell/results.csv
 	$(PY) -m arnica_cells.study.hold --openrcx-ratio $$(cat build/study/openrcx_ratio)
 	$(PY) -m arnica_cells.study.periphery
+	$(PY) -m arnica_cells.study.wwl_edge
 	$(PY) -m arnica_cells.study.park --netlist build/extracted/park_gen.spice
 
 clean:

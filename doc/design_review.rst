@@ -354,11 +354,11 @@ with the drivers and sense path as schematics, and were mended before the cells 
      - Done: the directed check's stress figure. The pattern bench's stress row will see the same
        case on every read.
    * - P3
-     - Outside CI, a drive-1 kit flip-flop on WWL_EN took the extracted driver's XPS2 to 1.508 V
-       at tt.
+     - Outside CI, a drive-1 kit flip-flop on WWL_EN took XPS2 to 1.508 V at tt, and 0.1 ns
+       edges at 0.9 V to 1.509 V.
      - moderate
-     - Periphery's port table bars WWL_EN edges under 0.1 ns and ties VNEG to VDD - 1.40 V.
-     - None.
+     - Periphery's port table sets the fastest WWL_EN edge and VNEG.
+     - Periphery's edge row.
 
 Findings of the two-port cycle
 ------------------------------

@@ -156,10 +156,12 @@ WE, VPARK and RBL_DIS run along their rows of column cells and are pinned at the
    * - WWL_EN0 to 15, RWL_EN0 to 15
      - Metal3
      - left edge, on each row's tracks
-     - WWL_EN must rise and fall no faster than the 0.1 ns edges of the block's checks. A drive-1
-       flip-flop of the kit that drives the pin directly is faster, and the level shifter of the
-       write wordline driver then exceeds the 1.5 V rating, so the wiring or a buffer must slow the
-       edge.
+     - From 1.08 V to 1.32 V, WWL_EN must rise and fall no faster than the 0.1 ns edges of the
+       block's checks. At 0.9 V these edges take the level shifter of the write wordline driver
+       over the 1.5 V rating, and WWL_EN must rise and fall no faster than 0.2 ns edges. Both are
+       linear ramps from rail to rail. A drive-1 flip-flop of the kit that drives the pin directly
+       is faster, and the level shifter of the write wordline driver then exceeds the 1.5 V
+       rating, so the wiring or a buffer must slow the edge.
    * - DIN0 to 15
      - Metal2
      - top edge of each write bitline driver
@@ -277,6 +279,42 @@ its clamp within 0.67 to 1.5 times. The block takes 1.31 times as long (1.51 ns 
 and its RWL rises through the driver where the lumped column steps it in 50 ps. The clamps agree
 to 0.1 %.
 
+Edge row at 0.9 V
+-----------------
+
+``python -m arnica_cells.study.wwl_edge`` runs the wwl_driver and the gc_tile that ``signoff extract``
+writes, with 16 tiles on the driver's WWL, at tt, ss and ff with VDD at 0.9 V. VNEG is VDD - 1.40 V,
+WBL sits at VDD/2, and RBL and RWL at 0. WWL_EN rises at 1 ns and falls at 6 ns, once with 0.1 ns
+edges and once with 0.2 ns edges, and no time step is longer than 5 ps. The stress is
+benches/stress.py's figure over every device. The run fails when the 0.2 ns edges take any corner
+over the 1.5 V rating. The 0.1 ns edges are not held, and their figures are the reason for the
+0.9 V rule in the port table.
+
+The figures below come from the run of Wed Dec 23 20:39 UTC 2026, on the extraction of the same
+build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stress, 0.1 ns edges (V)
+     - Stress, 0.2 ns edges (V)
+   * - tt, 27 C
+     - 1.503
+     - 1.472
+   * - ss, 125 C
+     - 1.509
+     - 1.477
+   * - ff, -55 C
+     - 1.490
+     - 1.463
+
+The largest stress falls on XPS2, drain XB against gate ENB, in the first 0.14 ns of the
+rising edge. As WWL_EN rises, the gate-drain capacitance of the input inverter lifts ENB above VDD
+before the inverter pulls it down, while XB still sits at VNEG, so XPS2 sees VDD - VNEG plus that
+lift. At 0.9 V the inverter is slower against the same edge and the lift is larger. Only at ff with
+0.2 ns edges does the latch capacitor XC1 see more (gate X against VNEG, 1.463 V).
+
 The hold bench
 --------------
 
@@ -293,4 +331,5 @@ Not covered
 - The directed check runs no mismatch samples and no crossings of the corners.
 - The stress figures leave 12 mV to 18 mV to the rating. The check uses 0.1 ns edges on WWL_EN and
   the hold bench 0.2 ns. With edges faster than 0.1 ns the extracted driver exceeds the rating.
+  At 0.9 V, 0.1 ns edges exceed it too.
 - The cells have no LEF view yet, and the antenna and density rules were not run.

@@ -9,9 +9,11 @@ enable into a one-hot WWL_EN or RWL_EN. Every output of all three is a single-ed
 phase clock PCLK, and no decoding gate stands between a WWL_EN or RWL_EN flip-flop and its port. A
 buffer there is allowed, because it can't glitch.
 
-WWL_EN must rise and fall no faster than the 0.1 ns edges of the block's checks. A drive-1
-flip-flop of the kit that drives the pin directly is faster, and the level shifter of the write
-wordline driver then exceeds the 1.5 V rating, so the wiring or a buffer must slow the edge.
+From 1.08 V to 1.32 V, WWL_EN must rise and fall no faster than the 0.1 ns edges of the block's
+checks. At 0.9 V these edges take the level shifter of the write wordline driver over the 1.5 V
+rating, and WWL_EN must rise and fall no faster than 0.2 ns edges. A drive-1 flip-flop of the kit
+that drives the pin directly is faster, and the level shifter of the write wordline driver then
+exceeds the 1.5 V rating, so the wiring or a buffer must slow the edge.
 
 The cycle
 ---------
