@@ -24,6 +24,10 @@ def _subckt(text, name):
     return match
 
 
+def ports(text, name):
+    return tuple(_subckt(text, name).group(1).split())
+
+
 def expose(text, name, net):
     """The netlist with the inner net of .subckt name added as its last port, to probe or drive it."""
     match = _subckt(text, name)

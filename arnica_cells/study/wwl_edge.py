@@ -3,7 +3,6 @@
 import argparse
 import csv
 import dataclasses
-import re
 import sys
 from pathlib import Path
 
@@ -55,10 +54,10 @@ def cells(driver_path, tile_path):
     texts = []
     for path, name in ((driver_path, "wwl_driver"), (tile_path, "gc_tile")):
         text = extracted.read(path)
-        match = re.search(rf"^\.subckt\s+{name}\b([^\n]*)$", text, re.M | re.I)
-        if not match:
-            raise StudyError(f"{path}: no .subckt {name}")
-        ports = tuple(match.group(1).upper().split())
+        try:
+            ports = tuple(port.upper() for port in extracted.ports(text, name))
+        except extracted.ExtractedError as error:
+            raise StudyError(f"{path}: {error}") from None
         if ports != PORTS[name]:
             raise StudyError(f"{path}: {name} has ports {' '.join(ports)}, not {' '.join(PORTS[name])}")
         texts.append(text)
@@ -105,7 +104,7 @@ def run_case(job, out, spiceinit, library, netlist_text):
 
 
 def verdict(rows):
-    """The rule edge's worst stress and the corners where it passes the rating, or a StudyError when a
+    """The rule edge's worst stress and the corners where it exceeds the rating, or a StudyError when a
     case is missing."""
     cases = {(row["corner"], row["edge"]): row for row in rows}
     missing = [f"{name} {edge}" for name in CORNERS for edge in EDGES if (name, edge) not in cases]

@@ -48,9 +48,9 @@ crossings of the corners are run outside CI with
 `make study` extracts gc_tile, gc_matrix_16x16, wwl_driver, rbl_sense, wbl_driver, park_gen and
 gc_array_16x16 with `signoff extract` and runs the cell study, the read-column check and the hold
 bench on the extracted netlists, once as extracted and once with the storage-node capacitor priced
-by the kit's OpenRCX tables (doc/gc_cell_study.rst, doc/gc_hold.rst). It then runs the periphery's directed check on the
-extracted block, which writes and reads back words 0 and 15 through the block's own drivers and
-sense path at each corner (Periphery, section Directed check), and the edge row, which holds the
+by the kit's OpenRCX tables (doc/gc_cell_study.rst, doc/gc_hold.rst). It then runs the periphery's
+directed check on the extracted block, which writes and reads back words 0 and 15 through the
+block's own drivers and sense path at each corner (Periphery, section Directed check), and the edge row, which holds the
 extracted write wordline driver within the rating at 0.9 V with the fastest WWL_EN edges that the
 port table allows there (Periphery, section Edge row at 0.9 V). Last, the park study compares the
 extracted park generator's level error and mismatch spread with a hand estimate (Park generator,
